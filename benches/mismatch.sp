@@ -1,0 +1,30 @@
+Peahold mismatch: sampled output after the first wake, one mismatch sample
+.include spice/peahold.spice
+
+Vdda vdda_source 0 pwl(0 0 1u {vdd})
+Rdda vdda_source vdda 2
+Cdda vdda 0 100p
+Vddd vddd_source 0 pwl(0 0 1u {vddd})
+Rddd vddd_source vddd 2
+Cddd vddd 0 100p
+
+Vclock_control clock_control 0 0
+
+Ven en_source 0 pwl(0 0 12.1u 0 12.11u {vddd})
+Ren en_source en 1k
+Cen en 0 20f
+Vreq refresh_req 0 0
+
+.include benches/sequencer.inc
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
+
+.control
+save v(vref) v(xdut.samp_hv)
+tran 20n 18.2u uic
+meas tran t_first when v(xdut.samp_hv)=1.5 fall=1
+let t_read = t_first + 3u
+meas tran vref_held find v(vref) at=t_read
+let vref_mv = vref_held * 1e3
+echo "vref_mv = $&vref_mv"
+.endc
+.end

@@ -1,0 +1,89 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix now in the
+design. Failures of the benches and the simulator come after those of the circuit.
+
+Circuit
+-------
+
+Bandgap output below the function window
+   The model cards put the core's zero-TC point at 1.041 V (R1/R2 = 7.4), not near
+   1.09 V as planned, while the held output must lie between 1.05 and 1.30 V.
+   FIX_OUTPUT
+
+Amplifier offset at the fast corner
+   The core came out 27 mV high at the fast corner. The NMOS load's gate voltage left
+   the input pair only 0.15 V from its tail, so the pair ran out of headroom. The load
+   was made W/L = 1, which lowers its gate voltage.
+
+False ok from the amplifier with the bias absent
+   With pea_bias not running, the detector node fed by iok floated and ok read 2.65 V.
+   A small capacitor lifts the node with vdda and a leakage keeper holds it, and pea_por
+   also requires the bias's own ok.
+
+Core mismatch over budget
+   The first core gave 9.5 mV sigma over ten seeds. A larger load and a doubled
+   resistor unit brought it to 8.8 mV, still over the 7 mV core budget. FIX_MISMATCH
+
+Slow bias start-up
+   The reference settled 8.6 us after the supply ramp, because its PMOS gate node carried
+   180 um2 of gate and the start-up kick discharged slowly. The gate area was cut to
+   about 25 um2 and the kick's pull-down strengthened, giving 0.9 us.
+
+Early bias ok
+   ok rose at 185 nA, before the reference had settled, because a copy of the current
+   charged the sense node directly. ok now comes from a delay node that the start-up
+   kick presets and an 8 nA copy discharges, into its own diode so the reference is
+   not disturbed.
+
+Slow lsoff at the slow corner
+   pea_por's vddd detector starved its pull-up stack to picoamps, so lsoff did not rise
+   within 10 us of losing vddd. One diode in the stack, not two, fixed it.
+
+Buffer tail boost moved the hold node
+   Raising the buffer's tail current for the first wake changed the large input pair's
+   gate-source voltage, and its gate charge moved the hold node by 21 mV after the
+   sample. The big pair now keeps its bias in both modes.
+
+Buffer slew enhancer overshoot
+   A pull-up on the follower gate, enabled from the mirror node, overshot vref by about
+   90 mV, and the pair's rebalancing moved the hold node by 3.5 mV when the boost ended.
+   It was replaced by a small auxiliary PMOS pair with its own tail, used only in boost,
+   and four boost copies of the follower switched at their gates.
+
+Boost end kicked vref and the hold node
+   A boost sink hung on the ibias node disturbed the hold mirrors for 2 us (vref rose
+   20 mV). All boost mirrors now hang on their own always-on 0.1 uA reference. Switching
+   the auxiliary pair off still kicks the hold node by 6 to 9 mV, so the boost ends one
+   clock before the switches open and the core removes the kick through the closed
+   switches.
+
+Buffer supply rejection fell to 47.8 dB
+   The auxiliary pair's n-well on vdda coupled into the hold node. The well now sits on
+   the pair's own tail.
+
+Simulation
+----------
+
+Time step too small on the supply node
+   A supply fed through 2 ohm with only device capacitance made a picosecond node, and
+   the transient stopped at the first large current step. Every bench supply now has
+   100 pF of decoupling behind its source resistance.
+
+Time step too small at logic edges
+   The sequencer's outputs entered the shifters with 1 ns ramps, and the run stopped
+   at the boost's falling edge. The logic outputs now ramp in 5 ns.
+
+The RTL runs once a process
+   Icarus in d_cosim cannot run a second analysis in the same ngspice process, nor a
+   second instance. Benches that need several runs replay the sequencer's timing from
+   sources (benches/sequence.inc), and every bench that runs the RTL runs one transient.
+
+Time reversal in the RTL
+   With a maximum step of 0.5 us, ngspice rejected steps after a clock edge that the RTL
+   had already passed, and the run stopped. The RTL benches keep a 20 ns maximum step.
+
+Loop bench operating point
+   The hold node floats while the switches are open, and the operating point failed.
+   1 Gohm to the guard side sets it, far below the loop's frequencies.

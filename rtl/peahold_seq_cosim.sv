@@ -1,0 +1,33 @@
+// d_cosim wrapper for the benches: one input vector and one output vector.
+// The RTL has no delays, so its time grid only orders events. A 10 ns grid keeps
+// ngspice's step rejections after a clock edge (a few ns at a 20 ns maximum step) within one
+// tick, where the co-simulation shim treats them as alignment, not as time running backwards.
+`timescale 10ns / 10ns
+`default_nettype none
+
+module peahold_seq_cosim (
+    input  wire [3:0]  din,
+    output wire [10:0] dout
+);
+
+  peahold_seq seq (
+      .clk        (din[3]),
+      .en         (din[2]),
+      .refresh_req(din[1]),
+      .por_n      (din[0]),
+      .core_on    (dout[10]),
+      .core_onb   (dout[9]),
+      .samp       (dout[8]),
+      .sampb      (dout[7]),
+      .gopen      (dout[6]),
+      .gopenb     (dout[5]),
+      .boost      (dout[4]),
+      .boostb     (dout[3]),
+      .bufen      (dout[2]),
+      .bufenb     (dout[1]),
+      .ready      (dout[0])
+  );
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,60 @@
+* bandgap error amplifier, two stages with Miller compensation
+
+.subckt pea_amp vdda vss vbg tail dp dn icore iok on onb ok
+
+* junction areas on every device: as=ad=W*0.34u, ps=pd=2*(W+0.34u)
+
+* bias stack on icore
+* icore runs through two diodes, so nbias stays at one Vgs for the mirrors and icore sits
+* about two Vgs up, where the start-up cell takes it as its release level.
+Xstack icore icore nbias vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xdiode nbias nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PMOS bias leg, 20 x icore, cut at the drain
+* nbias stays biased while the core is off, so only pbias moves on a wake and it is small.
+Xleg legd nbias vss vss sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+Xlegsw pbias on legd vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpdiode pbias pbias vdda vdda sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* tail source, 4 x leg
+Xtail tail pbias vdda vdda sg13_hv_pmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* mirror load, large and long for matching
+Xloadn dn dn vss vss sg13_hv_nmos w=14u l=14u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+Xloadp dp dn vss vss sg13_hv_nmos w=14u l=14u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+
+* second stage, pull-up 18 x leg
+* The pull-up sources 36 uA at typical and keeps above 20 uA at 0.6 x icore.
+* The sink is 6 x the load in W/L, which balances near 26 uA against the core's 10 uA.
+Xpull vbg pbias vdda vdda sg13_hv_pmos w=36u l=0.6u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u
+Xsink vbg dp vss vss sg13_hv_nmos w=24u l=4u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+
+* Miller capacitor, 1 pF
+Xcc vbg dp cap_cmim w=25.8u l=25.8u
+
+* power-down clamps
+Xoffp pbias on vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xoffv vbg onb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xofft tail onb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xoffp2 dp onb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xoffn dn onb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bias detector
+* The replica sinks 2 x iok once nbias has arrived, so iok falls only within about nVt ln 2 of the
+* final gate voltage. With the bias absent iok has no driver, so a small capacitor lifts it with
+* the vdda ramp and the keeper's off-state leakage holds it there, keeping ok low.
+Xreplica iok nbias vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xkeeper iok vdda vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xlift vdda iok cap_cmim w=4.1u l=4.1u
+Xokp ok iok vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xokn ok iok vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wire loads
+Xwp pbias vss cparasitic c=5f
+Xwd dp vss cparasitic c=5f
+Xwn dn vss cparasitic c=5f
+Xwt tail vss cparasitic c=5f
+Xwb nbias vss cparasitic c=5f
+Xwk iok vss cparasitic c=5f
+
+.ends pea_amp

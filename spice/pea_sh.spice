@@ -1,0 +1,29 @@
+* sample-and-hold, two series gates and a guard onto a MIM hold capacitor
+* Junctions for one finger of width W: as=ad=W*0.34u, ps=pd=2*(W+0.34u).
+.subckt pea_sh vin vhold vguard s sb g gb vdda vss
+
+* TG1, core to middle node
+XN1 mid s vin vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP1 mid sb vin vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* TG2, middle node to hold node
+* The nwell of the TG2 PMOS and its dummy is tied to the middle node, which the guard holds at vref,
+* so their junctions on the hold node sit near zero bias and carry neither leakage nor supply ripple.
+XN2 vhold s mid vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XP2 vhold sb mid mid sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* half-size dummies on the hold node
+XN2d vhold sb vhold vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP2d vhold s vhold mid sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* guard
+XNg mid g vguard vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XPg mid gb vguard vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* hold capacitor, 4.1 pF
+XCh vhold vss cap_cmim w=52u l=52u
+
+* wire loads
+XWmid mid vss cparasitic c=5f
+XWhold vhold vss cparasitic c=5f
+.ends pea_sh

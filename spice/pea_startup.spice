@@ -1,0 +1,14 @@
+* start-up of the bandgap loop
+
+.subckt pea_startup vdda vss vbg on onb icore dp
+
+* junction areas: as=ad=W*0.34u, ps=pd=2*(W+0.34u)
+
+* release follower
+* While vbg sits below about one Vgs above the amplifier's nbias, this follower pulls the second
+* stage gate (dp) down and puts that current into vbg, so the output rises whatever the input
+* pair's offset. Above that level it is in deep subthreshold, a few pA, and it acts again if vbg falls.
+Xfollow drain icore vbg vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xswitch dp on drain vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.ends pea_startup
