@@ -20,14 +20,14 @@ Cload vref 0 5p
 .control
 save v(vref)
 alterparam t_en=8u
-alterparam t_open=10.5u
+alterparam t_open=11u
 reset
 shell rm -f tc_points.txt
 foreach temperature -20 0 15 27 45 65 85
   option temp=$temperature
-  tran 10n 13u uic
+  tran 10n 13.5u uic
   let held = 1e9
-  meas tran held find v(vref) at=13u
+  meas tran held find v(vref) at=13.5u
   echo "$temperature $&held" >> tc_points.txt
 end
 .endc

@@ -17,8 +17,9 @@ Rload vref 0 1Meg
 Cload vref 0 5p
 
 * The final value comes from the same circuit left tracking for 40 us before its
-* sample. en just before a clock edge gives 2.5 us of tracking, en just after one
-* gives 3.0 us. Each wake prints the core's error at the switch opening as well.
+* sample. Its settled core is read 1 us before that sample, ahead of the kick that the
+* end of the boost leaves on the hold node. en just before a clock edge gives 3.0 us of tracking, en just after one
+* gives 3.5 us. Each wake prints the core's error at the switch opening as well.
 .control
 save v(vref) v(xdut.vbg)
 
@@ -28,14 +29,14 @@ alterparam t_open=48u
 alterparam vhold_start=0
 reset
 tran 10n 63u uic
-meas tran vbg_settled find v(xdut.vbg) at=47.99u
+meas tran vbg_settled find v(xdut.vbg) at=46.99u
 meas tran vref_final find v(vref) at=63u
 echo "vref_final_v = $&vref_final"
 set final = $&vref_final
 set settled = $&vbg_settled
 
 foreach start 0 1.3
-  foreach tracking 2.5 3.0
+  foreach tracking 3.0 3.5
     let t_open_case = 8u + $tracking * 1u
     let t_before_open = t_open_case - 10n
     set before_open = $&t_before_open
@@ -59,13 +60,13 @@ foreach start 0 1.3
   end
 end
 
-* refresh 20 us after a first wake, core on 3.0 us before the switches open
+* refresh 20 us after a first wake, core on 3.5 us before the switches open
 alterparam t_open=11u
 alterparam t_refresh=31u
 alterparam vhold_start=0
 reset
 tran 10n 37u uic
-meas tran vbg_refresh find v(xdut.vbg) at=33.99u
+meas tran vbg_refresh find v(xdut.vbg) at=34.49u
 let sample_error_mv = abs(vbg_refresh - $settled) * 1e3
 echo "sample_error_mv = $&sample_error_mv"
 .endc

@@ -10,7 +10,10 @@ Circuit
 Bandgap output below the function window
    The model cards put the core's zero-TC point at 1.041 V (R1/R2 = 7.4), not near
    1.09 V as planned, while the held output must lie between 1.05 and 1.30 V.
-   FIX_OUTPUT
+   An output divider now scales the bandgap. The amplifier drives vbg, Ra runs from vbg
+   to the core's top node and Rb from there to ground (1 and 9 units of a 15 kohm rppd
+   unit, gain 1.11), and R1 was retrimmed for zero TC. The held output is now 1.158 V at
+   the typical corner.
 
 Amplifier offset at the fast corner
    The core came out 27 mV high at the fast corner. The NMOS load's gate voltage left
@@ -24,7 +27,24 @@ False ok from the amplifier with the bias absent
 
 Core mismatch over budget
    The first core gave 9.5 mV sigma over ten seeds. A larger load and a doubled
-   resistor unit brought it to 8.8 mV, still over the 7 mV core budget. FIX_MISMATCH
+   resistor unit brought it to 8.8 mV, still over the 7 mV core budget. With the output
+   divider the same core would give about 9.5 mV. The input pair grew to 800 um2 a side
+   and the load to 20u/28u, which brought the core to 7.6 mV over 20 seeds. The npn array
+   alone gives 6.9 mV at this gain, so the 7 mV core budget is not reachable with 16 and
+   128 units.
+
+npn self-heating stalls
+   With the default self-heating, some mismatch seeds returned NaN and the transient
+   stopped when the core switched off at the fast corner. Every npn unit now has
+   selft = 0. A unit carries well under 1 uA, so it warms by millikelvin.
+
+First wake and refresh too short for the scaled core
+   The larger pair and the divider slowed the core loop. With 2.5 us of tracking the
+   core was still 1.2 mV from its settled value at the sample at the typical corner, and
+   on a refresh the closing switches pulled it 0.9 mV down with 0.5 us left to recover.
+   The first wake now tracks for 5 cycles after the reset release (3.0 to 3.5 us after
+   en), and a refresh turns the core on 3.5 us before the opening with the switches
+   closed for the last 1.0 us.
 
 Slow bias start-up
    The reference settled 8.6 us after the supply ramp, because its PMOS gate node carried
@@ -87,3 +107,16 @@ Time reversal in the RTL
 Loop bench operating point
    The hold node floats while the switches are open, and the operating point failed.
    1 Gohm to the guard side sets it, far below the loop's frequencies.
+
+Operating point at the fast corner
+   The supply-rejection bench took its operating point with the hold node set through
+   1 Gohm, and at the fast corner gmin and source stepping both failed, leaving ngspice
+   in a slow pseudo-transient. Every transient bench now starts with its supplies at zero
+   and ramps them (uic), so the bias and reset start as on the chip, and the rejection is
+   measured on a 10 kHz tone in that transient.
+
+Bias detector current in the start-up figure
+   At the fast corner the three bias currents together reached 1 % only 2.4 us after the
+   supply ramp. ibuf and icore were there after 1.1 us, and iok was late because its
+   node, the amplifier's bias detector, sits high until the mirror gates arrive. The
+   start-up figure counts ibuf and icore, and the bench prints iok's settling apart.

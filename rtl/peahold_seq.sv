@@ -5,18 +5,20 @@
 // at the release while the core is already on. Every control leaves in both polarities and
 // is 0 in reset, so the level shifters' safe state is the power-down state.
 //
-// Ordering rules on every sample: the guard opens half a clock before the switches close
-// (refresh) and closes half a clock after they open; the core stays on one full clock after
-// the switches open. The boost, on the first wake only, ends one clock before the switches
-// open, so the kick that ending it leaves on the hold node is removed by the core first.
+// Orderings on every sample. The guard opens half a clock before the switches close on a
+// refresh, and closes half a clock after they open. The core stays on one full clock after
+// the switches open, so it never loses its current while they are still closed. The boost,
+// on the first wake only, ends one clock before the switches open, so the kick that ending
+// it leaves on the hold node is removed by the core first.
 
 `default_nettype none
 
 module peahold_seq #(
-    parameter int unsigned FirstSettle = 4,   // cycles from reset release to the first sample
-    parameter int unsigned RefreshWake = 6,   // cycles from core on to switch opening on a refresh
-    parameter int unsigned Period      = 1000, // cycles from sample to sample
-    parameter int unsigned ReadyDelay  = 3    // cycles from the first sample to ready
+    parameter int unsigned FirstSettle  = 5,    // cycles from reset release to the first sample
+    parameter int unsigned RefreshWake  = 7,    // cycles from core on to switch opening on a refresh
+    parameter int unsigned SampleCycles = 2,    // cycles the switches close on a refresh
+    parameter int unsigned Period       = 1000, // cycles from sample to sample
+    parameter int unsigned ReadyDelay   = 3     // cycles from the first sample to ready
 ) (
     input  wire  clk,
     input  wire  en,
@@ -76,19 +78,26 @@ module peahold_seq #(
     case (state)
       OFF: begin
         state_next = WAKE;
-        count_next = CountWidth'(FirstSettle - 3);
+        count_next = CountWidth'(FirstSettle - SampleCycles - 2);
       end
       WAKE:
-        if (count == 0) state_next = SAMPLE;
-        else            count_next = count - 1'b1;
-      SAMPLE: begin
-        state_next = HOLD;
-        count_next = '0;
-      end
+        if (count == 0) begin
+          state_next = SAMPLE;
+          count_next = CountWidth'(SampleCycles - 1);
+        end else begin
+          count_next = count - 1'b1;
+        end
+      SAMPLE:
+        if (count == 0) begin
+          state_next = HOLD;
+          count_next = '0;
+        end else begin
+          count_next = count - 1'b1;
+        end
       HOLD:
         if (count == CountWidth'(HoldCycles - 1) || req_rise) begin
           state_next = WAKE;
-          count_next = CountWidth'(RefreshWake - 2);
+          count_next = CountWidth'(RefreshWake - SampleCycles - 1);
         end else begin
           count_next = count + 1'b1;
         end
@@ -110,8 +119,8 @@ module peahold_seq #(
 
   // first wake tracks from en
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                 first <= 1'b1;
-    else if (state == SAMPLE)   first <= 1'b0;
+    if (!rst_n)                                 first <= 1'b1;
+    else if (state == SAMPLE && state_next == HOLD) first <= 1'b0;
 
   // core held one clock past the sample
   always_ff @(posedge clk or negedge rst_n)
@@ -135,7 +144,7 @@ module peahold_seq #(
     core_on = arst_n & (first | core_late);
     samp    = arst_n & (first | state == SAMPLE);
     gopen   = arst_n & (first | guard_late);
-    boost   = arst_n & first & (state != SAMPLE);
+    boost   = arst_n & first & ~(state == SAMPLE && count == 0);
     bufen   = arst_n;
     core_onb = ~core_on;
     sampb    = ~samp;

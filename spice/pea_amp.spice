@@ -19,18 +19,24 @@ Xpdiode pbias pbias vdda vdda sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps
 * tail source, 4 x leg
 Xtail tail pbias vdda vdda sg13_hv_pmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* mirror load, large and long for matching
-Xloadn dn dn vss vss sg13_hv_nmos w=14u l=14u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-Xloadp dp dn vss vss sg13_hv_nmos w=14u l=14u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+* mirror load, long for matching and low gm against the pair
+* W/L stays near 0.7 so the diode keeps the pair's drains out of triode at the fast corner.
+* L is kept at 15.5 um because the mirror pole near 1 MHz of a longer load leaves a slow ringing
+* tail in the hold node's recovery from the buffer's boost-end kick.
+Xloadn dn dn vss vss sg13_hv_nmos w=11u l=15.5u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
+Xloadp dp dn vss vss sg13_hv_nmos w=11u l=15.5u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
 
-* second stage, pull-up 18 x leg
-* The pull-up sources 36 uA at typical and keeps above 20 uA at 0.6 x icore.
-* The sink is 6 x the load in W/L, which balances near 26 uA against the core's 10 uA.
-Xpull vbg pbias vdda vdda sg13_hv_pmos w=36u l=0.6u ng=1 as=12.24p ad=12.24p ps=72.68u pd=72.68u
-Xsink vbg dp vss vss sg13_hv_nmos w=24u l=4u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+* second stage, pull-up 36 x leg
+* The pull-up sources about 75 uA at typical and 50 uA at the slow corner, and the core and its
+* divider take about 17 uA. The sink's gm sets how fast the output takes back a charge kick on
+* the hold node, so it runs at about 40 uA even at the slow corner.
+* The sink is short to keep its gate capacitance well below the Miller capacitor, and 11 um wide
+* so that dp sits within a few mV of dn at every corner.
+Xpull vbg pbias vdda vdda sg13_hv_pmos w=72u l=0.6u ng=1 as=24.48p ad=24.48p ps=144.7u pd=144.7u
+Xsink vbg dp vss vss sg13_hv_nmos w=11u l=1u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
 
-* Miller capacitor, 1 pF
-Xcc vbg dp cap_cmim w=25.8u l=25.8u
+* Miller capacitor, 0.7 pF
+Xcc vbg dp cap_cmim w=21.6u l=21.6u
 
 * power-down clamps
 Xoffp pbias on vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
