@@ -9,7 +9,9 @@ then run as the shortest simulation that shows each.
 
 Status words: *fixed* means the fix is in the circuit or logic and the named bench shows
 it; *open* means the case still fails or is not yet shown, and it stands on
-``signoff/pending``.
+``signoff/pending``. The figures come from ``signoff run signoff/peahold.toml`` at
+commit f63df24, and for vddd_ramp, clock_stop and the fast corner at 3.0 V from
+``signoff sim`` of those benches at the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +30,7 @@ it; *open* means the case still fails or is not yet shown, and it stands on
      - The switches close and the guard opens as soon as the core turns on, so the
        capacitor tracks the core through the settle count. The sample is the opening.
      - wakeup (0 V and 1.3 V starts)
-     - STATUS_R1
+     - fixed. Wake-up 3.3 to 4.3 us from an empty and from a stale 1.3 V hold node, at every corner.
    * - R2
      - The core had too little time before a refresh sample, and the settle count did
        not guarantee 0.1 mV at the sample.
@@ -36,7 +38,7 @@ it; *open* means the case still fails or is not yet shown, and it stands on
      - First wake tracks from en (sample 2.5 to 3.0 us after en). A refresh turns the
        core on 3.0 us before the switches open.
      - wakeup (en before and after a clock edge, refresh), cycle (core_error_mv)
-     - STATUS_R2
+     - fixed. The scaled core needed more time than planned, so the first wake tracks 3.0 to 3.5 us and a refresh turns the core on 3.5 us before the opening, switches closed for the last 1.0 us. Core error at every opening 0.056 mV or less (row core_settled). The cycle bench carries no settled reference, because it would double its run time.
    * - R3
      - The bias was off in power-down, so every wake waited for a 100 nA reference to
        start and charge the amplifier's mirror gates.
@@ -44,14 +46,14 @@ it; *open* means the case still fails or is not yet shown, and it stands on
      - pea_bias runs whenever vdda is up. The amplifier keeps its mirror gates biased
        and cuts its current at the drains.
      - startup (bias on a vdda ramp), wakeup
-     - STATUS_R3
+     - fixed. Bias start-up 1.05 to 1.53 us after a 1 us ramp.
    * - R4
      - Switching every buffer current between boost and hold kicks vref at every
        refresh, and the hold loop takes microseconds to recover.
      - serious
      - The boost is used on the first wake only. Refreshes keep the buffer in hold.
      - cycle (refresh_step_mv)
-     - STATUS_R4
+     - fixed for the boost, since refreshes never touch it. vref still moves by 1.0 to 1.1 mV peak to peak across a refresh in the cycle bench (refresh_step_mv), which is open and listed.
    * - R5
      - vddd ramps with en already high. The reset never asserts, and the sequencer can
        start in HOLD with ready high, or sample an unsettled core.
@@ -60,7 +62,7 @@ it; *open* means the case still fails or is not yet shown, and it stands on
        mirror gates are good. Unused state codes decode to OFF. The shifters go to
        their safe state while vddd is low.
      - vddd_ramp bench
-     - STATUS_R5
+     - fixed. While vddd ramps with en high, no 3.3 V control rises above 0.29 V before por_n releases, ready follows a normal first wake, and vref is 1.152 to 1.163 V (vddd_ramp at tt, slow and fast, no row).
    * - R6
      - With a PTAT bias the buffer's pull-up sources less than the load at the slow
        corner, or the rejection at 10 kHz falls to about 37 dB.
@@ -68,50 +70,50 @@ it; *open* means the case still fails or is not yet shown, and it stands on
      - The buffer is sized for the slow corner, with 1.2 uA in hold and 46 dB at
        10 kHz as its own target.
      - psrr, function
-     - STATUS_R6
+     - fixed. 55.2 to 55.5 dB at every corner, 54.3 dB at the fast corner with 3.0 V.
    * - R7
      - The mismatch budget was 7.6 mV against 10 mV, and a 30-sample estimate spreads
        by about 13 %.
      - moderate
      - Input pair of at least 400 um2 a device, buffer offset budget 1.2 mV.
      - mismatch, 30 seeds
-     - STATUS_R7
+     - met, 8.9 mV over 30 seeds. The output divider (gain 1.11) raised the npn term to about 6.9 mV, so the budget no longer holds with 16 and 128 units, and the margin is small.
    * - R8
      - The average current counted only vdda, so the sequencer drew nothing.
      - moderate
      - The cycle figure counts vdda and vddd. The sequencer's switching current comes
        from the routed netlist's power report, with a goal on the sum.
      - cycle (i_avg_ua); flow power figure
-     - STATUS_R8
+     - partly. The cycle figure counts both supplies (3.28 uA at tt). The flow's power figure and the goal on the sum are not built and are listed.
    * - R9
      - An analog clock makes the 1.1 ms whole-circuit run far too slow.
      - moderate
      - The clock is a digital source. The timed refresh comes first, so runs end near
        0.52 ms. A 50 us slice is timed first.
      - cycle run time (README)
-     - STATUS_R9
+     - fixed. 50 us slice 17 s, whole cycle run 1 min 42 s at tt on one thread.
    * - R10
      - The clock stops with en high. In HOLD the held value droops without limit and
        ready stays high. In WAKE the core stays on.
      - moderate
      - None in the circuit. The clock is a required input while en is high.
      - clock_stop bench
-     - STATUS_R10
+     - as planned. With the clock stopped in WAKE the core stays on (62 to 120 uA). Stopped in HOLD for 100 us, ready stays high and vref moves by less than 1 uV at every corner. When the clock returns, the next sample restores vref. The datasheet statement is not written yet.
    * - C1
      - vdda ramps with en high. The bias reports ok on its own state while the
        amplifier's mirror gates are still charging, so the first sample is taken from a
        starved core and ready rises.
      - serious
-     - STATUS_C1_FIX
+     - pea_amp raises its own ok once a replica on its mirror gate sinks twice iok, and pea_por needs it as well as the bias's ok before releasing the sequencer.
      - powerup (vref_error_mv at every corner)
-     - STATUS_C1
+     - fixed. The value held when ready rises is within 0.115 mV of a later refresh at every corner (row powerup_sample).
    * - C2
      - The core turns off on the same clock edge that opens the switches, so any skew
        between the two shifters discharges the hold capacitor through the core.
      - serious
      - The core stays on one clock after the switches open, on every sample.
      - cycle and the logic bench
-     - STATUS_C2
+     - fixed in the logic. The order was read off the sequencer's outputs in a short d_cosim run while designing. The logic bench that will check it is not built yet (listed).
    * - C3
      - The wake-up figure takes the held output as its own final value, so a sample of
        an unsettled core passes. One en phase cannot show both the longest wake and the
@@ -121,4 +123,34 @@ it; *open* means the case still fails or is not yet shown, and it stands on
        placed before and after a clock edge. The core's error at the switch opening is
        a row of its own (0.1 mV), for refreshes too.
      - wakeup (t_wake_us, sample_error_mv)
-     - STATUS_C3
+     - fixed. Rows wakeup and core_settled, every corner.
+
+Crossings
+---------
+
+Besides the locked corners, the shortest benches were run once with ``signoff sim`` at
+the crossings of the supply range with the process corners, at commit f63df24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - wakeup
+     - core error at opening
+     - core / buffer phase margin
+     - supply rejection
+   * - ff, bcs, 85 C, vdda 3.0 V
+     - 3.95 us
+     - 0.049 mV
+     - 66.7 / 59.8 deg
+     - 54.3 dB
+   * - ss, wcs, -20 C, vdda 3.6 V
+     - 4.02 us
+     - 0.045 mV
+     - 68.1 / 68.2 deg
+     - not run
+
+Passives against transistors (for example ss devices with bcs resistors and capacitors)
+were not run, because the locked corners tie them together and ``signoff sim`` offers no
+such corner. The blocks' own first cuts were checked at these crossings with separate
+decks before they were joined.

@@ -41,13 +41,44 @@ Ports
 | clk | input | vddd | 2 MHz clock, must run while en is high |
 | en | input | vddd | enable; low powers down everything but the bias and reset |
 | refresh_req | input | vddd | a rising edge starts a refresh at once |
-| vref | output | about 1.04 V | held reference, drives 1 Mohm in parallel with 5 pF |
+| vref | output | about 1.16 V | held reference, drives 1 Mohm in parallel with 5 pF |
 | ready | output | vddd | high once vref has settled after the first sample |
 
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/peahold.toml` at commit f63df24,
+on the schematics with junction areas and estimated wire loads (transistors, no
+extracted layout yet), at the locked corners: tt (tt, 3.3 V, 27 C), slow (ss, wcs,
+3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The verdict of that run was SIGNOFF OPEN:
+every row that has a bench was met, and the four rows whose parts are not built yet
+(model, logic bench, flow) stand on `signoff/pending`.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Held output after each of three samples | 1.05 to 1.30 V | 1.158 V | 1.163 V | 1.153 V | cycle |
+| Average current, load included | at most 6 uA | 3.28 uA | (2.71 uA) | (4.12 uA) | cycle |
+| Box TC, -20 to 85 C | at most 60 ppm/C | 5.6 | 20.8 | 10.4 | tc |
+| Mismatch sigma, 30 seeds at 27 C | at most 10 mV | 8.9 mV | | | mismatch |
+| Wake-up, enable to within 1.2 mV | at most 5 us | 4.03 us | 3.76 us | 4.31 us | wakeup |
+| Droop over 500 us at 85 C | at most 2 mV | 0.126 mV | 0.034 mV | 0.156 mV | droop |
+| Supply rejection at 10 kHz, holding | at least 40 dB | 55.4 dB | 55.2 dB | 55.5 dB | psrr |
+| Core loop phase margin, worst case | at least 45 deg | 67.6 | 68.7 | 66.1 | loop |
+| Buffer phase margin, worst mode | at least 45 deg | 65.1 | 68.6 | 59.4 | loop |
+| Start-up to 1 %, worst block | at most 2.5 us | 1.14 us | 1.53 us | 1.17 us | startup |
+| Core error at every switch opening | at most 0.1 mV | 0.053 mV | 0.046 mV | 0.056 mV | wakeup |
+| First sample after a vdda ramp with en high | at most 1.2 mV | 0.090 mV | 0.014 mV | 0.115 mV | powerup |
+| Model against transistors | at most 2 mV | not built | | | model |
+| Stretch: box TC at tt | at most 30 ppm/C | 5.6 | | | tc |
+| Stretch: mismatch sigma | at most 5 mV | 8.9 mV, missed | | | mismatch |
+
+The average current is judged at tt only, and the slow and fast values in parentheses
+are printed by the same bench. It counts vdda and vddd of the transistors. The
+sequencer runs as RTL and draws nothing in the simulation, and its switching current
+from the routed netlist is not estimated yet. The last two rows of the first group are
+the project's own rows. The wake-up figure is the worst of four first wakes, from an
+empty and from a stale 1.3 V hold capacitor, with en just before and just after a
+clock edge.
 
 Commands
 --------
@@ -63,7 +94,13 @@ with numpy, scipy, matplotlib and pytest, and make. Only a run whose last line i
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 `signoff/pending`, which lists every figure not yet met and every part not yet built.
 
-RUN_TIMES
+Run times
+---------
+
+The cycle bench simulates 526 us of the whole circuit with the sequencer's RTL. On one
+thread at tt, a 50 us slice of it took 17 s and the whole run 1 min 42 s (ngspice 45,
+commit f63df24, with other simulations on the remaining cores). The whole `signoff
+run` took 4 min 33 s on 8 cores.
 
 Documents
 ---------
