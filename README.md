@@ -30,20 +30,6 @@ array plan. `spice/peahold.spice` wires them. The sequencer is synthesisable
 SystemVerilog in `rtl/`, and the benches run it as Icarus RTL inside ngspice's
 d_cosim.
 
-Ports
------
-
-| Port | Direction | Level | Function |
-|---|---|---|---|
-| vdda | supply | 3.0 to 3.6 V | analog supply |
-| vddd | supply | 1.08 to 1.32 V | logic supply |
-| vss | supply | 0 V | ground |
-| clk | input | vddd | 2 MHz clock, must run while en is high |
-| en | input | vddd | enable; low powers down everything but the bias and reset |
-| refresh_req | input | vddd | a rising edge starts a refresh at once |
-| vref | output | about 1.16 V | held reference, drives 1 Mohm in parallel with 5 pF |
-| ready | output | vddd | high once vref has settled after the first sample |
-
 Results
 -------
 
@@ -75,10 +61,26 @@ every row that has a bench was met, and the four rows whose parts are not built 
 The average current is judged at tt only, and the slow and fast values in parentheses
 are printed by the same bench. It counts vdda and vddd of the transistors. The
 sequencer runs as RTL and draws nothing in the simulation, and its switching current
-from the routed netlist is not estimated yet. The last two rows of the first group are
-the project's own rows. The wake-up figure is the worst of four first wakes, from an
+from the routed netlist is not estimated yet. The rows on the core error at every
+switch opening and on the first sample after a vdda ramp are the project's own. The
+rows on TC and wake-up hold the extracted core in the specification, and the core is
+not drawn yet. The wake-up figure is the worst of four first wakes, from an
 empty and from a stale 1.3 V hold capacitor, with en just before and just after a
 clock edge.
+
+Ports
+-----
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdda | supply | 3.0 to 3.6 V | analog supply |
+| vddd | supply | 1.08 to 1.32 V | logic supply |
+| vss | supply | 0 V | ground |
+| clk | input | vddd | 2 MHz clock, must run while en is high |
+| en | input | vddd | enable; low powers down everything but the bias and reset |
+| refresh_req | input | vddd | a rising edge starts a refresh at once |
+| vref | output | about 1.16 V | held reference, drives 1 Mohm in parallel with 5 pF |
+| ready | output | vddd | high once vref has settled after the first sample |
 
 Commands
 --------
