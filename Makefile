@@ -4,31 +4,35 @@ CONFIG := signoff/peahold.toml
 IVERILOG ?= iverilog
 RTL := rtl/peahold_seq_cosim.sv rtl/peahold_seq.sv
 
-.PHONY: all rtl run check test signoff clean
+.PHONY: all rtl netlist run check test signoff clean
 
 all: run
 
 rtl: build/peahold_seq.vvp
+
+# the core's netlist is typed out again by its generator on every build
+netlist:
+	python3 spice/gen_pea_core.py spice/pea_core.spice
 
 build/peahold_seq.vvp: $(RTL)
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $(RTL)
 
 # whole circuit at the typical corner
-run: rtl
+run: rtl netlist
 	signoff sim $(CONFIG) cycle --corner tt
 
 test:
 	python3 -m pytest -q tests
 
-signoff: rtl
+signoff: rtl netlist
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: rtl test signoff
+check: rtl netlist test signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
