@@ -1,8 +1,8 @@
 * Sequencer stand-in for decks that run several transients in one deck (the RTL in
 * d_cosim runs once a process). It replays the sequencer's timing: a first wake at
 * t_en with the switches opening at t_open, then a refresh whose core turns on at
-* t_refresh, 3.5 us before the switches open after one microsecond closed. The cycle,
-* mismatch, droop, powerup, vddd and clock benches run the RTL itself.
+* t_refresh. The refresh closes the switches 2.5 us later and opens them 1 us after
+* that. The cycle, mismatch, droop, powerup, vddd and clock benches run the RTL itself.
 .param t_en=1u t_open=3.5u t_refresh=1
 .param edge=5n
 

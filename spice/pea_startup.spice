@@ -13,4 +13,7 @@
 Xfollow drain icore vbg vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 Xswitch dp on drain vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* wire loads
+Xwd drain vss cparasitic c=2f
+
 .ends pea_startup
