@@ -46,6 +46,16 @@ First wake and refresh too short for the scaled core
    en), and a refresh turns the core on 3.5 us before the opening with the switches
    closed for the last 1.0 us.
 
+Core loop too slow to take back the boost-end kick
+   Ending the buffer's boost kicks the hold node by about 7 mV and vbg by about 5 mV,
+   0.5 us before the first-wake sample. The core loop rang back from it for about a
+   microsecond, so every first-wake sample was about 0.4 mV off at the slow corner and
+   the first refresh would have stepped vref by that much. The second-stage sink's gate
+   (0.57 pF, near the Miller capacitor) held the output pole near 2.4 MHz, and the long
+   mirror load left a second ringing hump. The sink is now short (11u/1u), the pull-up
+   larger (72 um), the Miller capacitor 0.7 pF and the load 11u/15.5u. A larger tail
+   current and a nulling resistor were tried and made the ringing worse.
+
 Slow bias start-up
    The reference settled 8.6 us after the supply ramp, because its PMOS gate node carried
    180 um2 of gate and the start-up kick discharged slowly. The gate area was cut to
@@ -103,6 +113,13 @@ The RTL runs once a process
 Time reversal in the RTL
    With a maximum step of 0.5 us, ngspice rejected steps after a clock edge that the RTL
    had already passed, and the run stopped. The RTL benches keep a 20 ns maximum step.
+
+Wake-up reference read inside the boost-end kick
+   The wakeup bench first read its settled core 10 ns before the reference sample, which
+   is 0.49 us after the boost ends, while vbg was still recovering from the kick. The
+   refresh, which has no boost, then showed the whole offset as its own error (0.45 mV at
+   the slow corner). The settled core is now read 1 us before the reference sample,
+   ahead of the boost's end.
 
 Loop bench operating point
    The hold node floats while the switches are open, and the operating point failed.
