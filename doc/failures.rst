@@ -44,7 +44,8 @@ First wake and refresh too short for the scaled core
    on a refresh the closing switches pulled it 0.9 mV down with 0.5 us left to recover.
    The first wake now tracks for 5 cycles after the reset release (3.0 to 3.5 us after
    en), and a refresh turns the core on 3.5 us before the opening with the switches
-   closed for the last 1.0 us.
+   closed for the last 1.0 us. Part of the refresh error came from the bench's own reference, as the
+   entry on the wake-up reference below describes.
 
 Core loop too slow to take back the boost-end kick
    Ending the buffer's boost kicks the hold node by about 7 mV and vbg by about 5 mV,
