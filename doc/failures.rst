@@ -138,3 +138,10 @@ Bias detector current in the start-up figure
    supply ramp. ibuf and icore were there after 1.1 us, and iok was late because its
    node, the amplifier's bias detector, sits high until the mirror gates arrive. The
    start-up figure counts ibuf and icore, and the bench prints iok's settling apart.
+
+Time step too small in the cold tc run at the fast corner
+   After a 2 fF wire load was added to the start-up cell, the tc bench at ff and bcs
+   stopped at -20 C during power-up with the core off, on an npn unit at zero current.
+   The same deck ran with any small change of the tolerances, so it was a marginal
+   step. The charge tolerance is now 1e-15 C instead of ngspice's 1e-14 C, which is
+   tighter, and the run passes.
