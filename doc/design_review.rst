@@ -10,8 +10,9 @@ then run as the shortest simulation that shows each.
 Status words: *fixed* means the fix is in the circuit or logic and the named bench shows
 it; *open* means the case still fails or is not yet shown, and it stands on
 ``signoff/pending``. The figures come from ``signoff run signoff/peahold.toml`` at
-commit f63df24, and for vddd_ramp, clock_stop and the fast corner at 3.0 V from
-``signoff sim`` of those benches at the same commit.
+commit 9b12f3a, and for vddd_ramp, clock_stop and the fast corner at 3.0 V from
+``signoff sim`` of those benches at commit f63df24, whose circuit differs only by a
+2 fF wire load.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +107,7 @@ commit f63df24, and for vddd_ramp, clock_stop and the fast corner at 3.0 V from
      - serious
      - pea_amp raises its own ok once a replica on its mirror gate sinks twice iok, and pea_por needs it as well as the bias's ok before releasing the sequencer.
      - powerup (vref_error_mv at every corner)
-     - fixed. The value held when ready rises is within 0.115 mV of a later refresh at every corner (row powerup_sample).
+     - fixed. The value held when ready rises is within 0.114 mV of a later refresh at every corner (row powerup_sample).
    * - C2
      - The core turns off on the same clock edge that opens the switches, so any skew
        between the two shifters discharges the hold capacitor through the core.

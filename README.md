@@ -33,7 +33,7 @@ d_cosim.
 Results
 -------
 
-Every figure below comes from `signoff run signoff/peahold.toml` at commit f63df24,
+Every figure below comes from `signoff run signoff/peahold.toml` at commit 9b12f3a,
 on the schematics with junction areas and estimated wire loads (transistors, no
 extracted layout yet), at the locked corners: tt (tt, 3.3 V, 27 C), slow (ss, wcs,
 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The verdict of that run was SIGNOFF OPEN:
@@ -44,7 +44,7 @@ every row that has a bench was met, and the four rows whose parts are not built 
 |---|---|---|---|---|---|
 | Held output after each of three samples | 1.05 to 1.30 V | 1.158 V | 1.163 V | 1.153 V | cycle |
 | Average current, load included | at most 6 uA | 3.28 uA | (2.71 uA) | (4.12 uA) | cycle |
-| Box TC, -20 to 85 C | at most 60 ppm/C | 5.6 | 20.8 | 10.4 | tc |
+| Box TC, -20 to 85 C | at most 60 ppm/C | 5.5 | 20.8 | 10.3 | tc |
 | Mismatch sigma, 30 seeds at 27 C | at most 10 mV | 8.9 mV | | | mismatch |
 | Wake-up, enable to within 1.2 mV | at most 5 us | 4.03 us | 3.76 us | 4.31 us | wakeup |
 | Droop over 500 us at 85 C | at most 2 mV | 0.126 mV | 0.034 mV | 0.156 mV | droop |
@@ -53,9 +53,9 @@ every row that has a bench was met, and the four rows whose parts are not built 
 | Buffer phase margin, worst mode | at least 45 deg | 65.1 | 68.6 | 59.4 | loop |
 | Start-up to 1 %, worst block | at most 2.5 us | 1.14 us | 1.53 us | 1.17 us | startup |
 | Core error at every switch opening | at most 0.1 mV | 0.053 mV | 0.046 mV | 0.056 mV | wakeup |
-| First sample after a vdda ramp with en high | at most 1.2 mV | 0.090 mV | 0.014 mV | 0.115 mV | powerup |
+| First sample after a vdda ramp with en high | at most 1.2 mV | 0.091 mV | 0.014 mV | 0.114 mV | powerup |
 | Model against transistors | at most 2 mV | not built | | | model |
-| Stretch: box TC at tt | at most 30 ppm/C | 5.6 | | | tc |
+| Stretch: box TC at tt | at most 30 ppm/C | 5.5 | | | tc |
 | Stretch: mismatch sigma | at most 5 mV | 8.9 mV, missed | | | mismatch |
 
 The average current is judged at tt only, and the slow and fast values in parentheses
@@ -101,8 +101,9 @@ Run times
 
 The cycle bench simulates 526 us of the whole circuit with the sequencer's RTL. On one
 thread at tt, a 50 us slice of it took 17 s and the whole run 1 min 42 s (ngspice 45,
-commit f63df24, with other simulations on the remaining cores). The whole `signoff
-run` took 4 min 33 s on 8 cores.
+commit f63df24, with other simulations on the remaining cores). At commit 9b12f3a the
+whole of `.ci/run` on a fresh clone took 5 min 9 s on 8 cores, of which the
+specification check took 305 s.
 
 Documents
 ---------
