@@ -19,21 +19,23 @@ Xpdiode pbias pbias vdda vdda sg13_hv_pmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps
 * tail source, 4 x leg
 Xtail tail pbias vdda vdda sg13_hv_pmos w=8u l=0.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* mirror load, long for matching and low gm against the pair
-* W/L stays near 0.7 so the diode keeps the pair's drains out of triode at the fast corner.
-* L is kept at 15.5 um because the mirror pole near 1 MHz of a longer load leaves a slow ringing
-* tail in the hold node's recovery from the buffer's boost-end kick.
-Xloadn dn dn vss vss sg13_hv_nmos w=11u l=15.5u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
-Xloadp dp dn vss vss sg13_hv_nmos w=11u l=15.5u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
+* mirror load, degenerated
+* The load's offset reaches vbg about ten times larger, so 0.19 V across each rppd takes its gm
+* to about a quarter of the device's at the same headroom. W/L of 8 keeps dn near 0.9 V, so the
+* pair has 0.24 V across it at the fast corner.
+Xloadn dn dn sn vss sg13_hv_nmos w=56u l=7u ng=1 as=19.04p ad=19.04p ps=112.7u pd=112.7u
+Xloadp dp dn sp vss sg13_hv_nmos w=56u l=7u ng=1 as=19.04p ad=19.04p ps=112.7u pd=112.7u
+XRsn sn vss vss rppd w=2u l=360u b=0
+XRsp sp vss vss rppd w=2u l=360u b=0
 
-* second stage, pull-up 36 x leg
-* The pull-up sources about 75 uA at typical and 50 uA at the slow corner, and the core and its
-* divider take about 17 uA. The sink's gm sets how fast the output takes back a charge kick on
-* the hold node, so it runs at about 40 uA even at the slow corner.
-* The sink is short to keep its gate capacitance well below the Miller capacitor, and 11 um wide
-* so that dp sits within a few mV of dn at every corner.
-Xpull vbg pbias vdda vdda sg13_hv_pmos w=72u l=0.6u ng=1 as=24.48p ad=24.48p ps=144.7u pd=144.7u
-Xsink vbg dp vss vss sg13_hv_nmos w=11u l=1u ng=1 as=3.74p ad=3.74p ps=22.68u pd=22.68u
+* second stage, pull-up 54 x leg
+* The core and its divider take about 35 uA, twice what a 16/128 core took, so the pull-up is 1.5
+* times as wide and the sink keeps about 70 uA at typical. The sink's gm sets how fast the output
+* takes back a charge kick on the hold node.
+* The sink is short to keep its gate capacitance well below the Miller capacitor, and 16 um wide
+* so that dp sits within about 10 mV of dn at every corner.
+Xpull vbg pbias vdda vdda sg13_hv_pmos w=108u l=0.6u ng=1 as=36.72p ad=36.72p ps=216.7u pd=216.7u
+Xsink vbg dp vss vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * Miller capacitor, 0.7 pF
 Xcc vbg dp cap_cmim w=21.6u l=21.6u
