@@ -13,12 +13,13 @@ Cddd vddd 0 100p
 Vclock_control clock_control 0 0
 
 * Supplies rise from zero (no operating point), enable follows once the bias and
-* reset have settled, just after a clock edge, and the request comes 2.1 us after
-* the timed refresh.
+* reset have settled, just after a clock edge, and the request comes 5.1 us after
+* the timed refresh's core turns off, so the requested refresh starts 6.5 us after it,
+* once the timed refresh's window has closed.
 Ven en_source 0 pwl(0 0 12.1u 0 12.11u {vddd})
 Ren en_source en 1k
 Cen en 0 20f
-Vreq req_source 0 pwl(0 0 517.1u 0 517.11u {vddd} 519u {vddd} 519.01u 0)
+Vreq req_source 0 pwl(0 0 521.1u 0 521.11u {vddd} 523u {vddd} 523.01u 0)
 Rreq req_source refresh_req 1k
 Creq refresh_req 0 20f
 
@@ -27,8 +28,8 @@ Creq refresh_req 0 20f
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
 
 .control
-save v(vref) v(xdut.vbg) v(xdut.samp_hv) v(ready) i(vdda) i(vddd)
-tran 20n 526u uic
+save v(vref) v(xdut.vbg) v(xdut.samp_hv) v(xdut.core_on_hv) v(ready) i(vdda) i(vddd)
+tran 20n 532u uic
 
 * sample instants: falling edges of the switch control
 meas tran t_first when v(xdut.samp_hv)=1.5 fall=1
@@ -57,12 +58,70 @@ meas tran vbg_at_timed find v(xdut.vbg) at=t_timed_early
 meas tran vbg_after_timed find v(xdut.vbg) at=t_timed_late
 let core_motion_mv = abs(vbg_after_timed - vbg_at_timed) * 1e3
 
-* peak change of vref across the timed refresh
-let t_window_start = t_timed - 3.5u
-let t_window_end = t_timed + 2u
-meas tran vref_high max v(vref) from=t_window_start to=t_window_end
-meas tran vref_low min v(vref) from=t_window_start to=t_window_end
-let refresh_step_mv = (vref_high - vref_low) * 1e3
+* refresh glitch and step, timed and requested refresh
+* The window runs from the core's turn-on to 5 us after its turn-off. The glitch is how far
+* vref leaves the span between its levels before and after the window, and the step is
+* the distance between those levels, the correction that the refresh was for.
+* A failed meas keeps its old value, so each starts from a value that fails the check.
+foreach refresh 2 3
+  let t_on = -1
+  let t_off = -1
+  let level_before = -1
+  let level_after = -1
+  let window_high = -1
+  let window_low = -1
+  meas tran t_on when v(xdut.core_on_hv)=1.5 rise=$refresh
+  meas tran t_off when v(xdut.core_on_hv)=1.5 fall=$refresh
+  let t_before = t_on - 1u
+  let t_end = t_off + 5u
+  let t_after = t_off + 4u
+  meas tran level_before avg v(vref) from=t_before to=t_on
+  meas tran level_after avg v(vref) from=t_after to=t_end
+  meas tran window_high max v(vref) from=t_on to=t_end
+  meas tran window_low min v(vref) from=t_on to=t_end
+  let level_high = level_before
+  let level_low = level_after
+  if level_after > level_before
+    let level_high = level_after
+    let level_low = level_before
+  end
+  let glitch = 0
+  if window_high - level_high > glitch
+    let glitch = window_high - level_high
+  end
+  if level_low - window_low > glitch
+    let glitch = level_low - window_low
+  end
+  let refresh_glitch_mv = glitch * 1e3
+  let refresh_step_mv = (level_high - level_low) * 1e3
+  if (t_on > 0) & (t_off > t_on) & (level_low > 0) & (window_low > 0)
+    echo "refresh_glitch_mv = $&refresh_glitch_mv"
+    echo "refresh_step_mv = $&refresh_step_mv"
+  else
+    echo "cycle: refresh $refresh not found in the run"
+  end
+end
+
+* turn-on overshoot, first wake, timed and requested refresh
+* vbg's peak from the core's turn-on to the switch opening, against vbg just before that opening.
+* A failed meas keeps its old value, so the peak starts far above any settled value.
+foreach wake 1 2 3
+  let t_wake = -1
+  let t_wake_open = -1
+  let vbg_peak = 1e3
+  let vbg_open = 0
+  meas tran t_wake when v(xdut.core_on_hv)=1.5 rise=$wake
+  meas tran t_wake_open when v(xdut.samp_hv)=1.5 fall=$wake
+  let t_wake_settled = t_wake_open - 20n
+  if (t_wake > 0) & (t_wake_settled > t_wake)
+    meas tran vbg_peak max v(xdut.vbg) from=t_wake to=t_wake_settled
+    meas tran vbg_open find v(xdut.vbg) at=t_wake_settled
+  else
+    echo "cycle: turn-on $wake not found in the run"
+  end
+  let turn_on_overshoot_mv = (vbg_peak - vbg_open) * 1e3
+  echo "turn_on_overshoot_mv = $&turn_on_overshoot_mv"
+end
 
 echo "vref_v = $&vref_first"
 echo "vref_v = $&vref_timed"
@@ -70,7 +129,6 @@ echo "vref_v = $&vref_requested"
 echo "i_avg_ua = $&i_avg_ua"
 echo "period_us = $&period_us"
 echo "core_motion_mv = $&core_motion_mv"
-echo "refresh_step_mv = $&refresh_step_mv"
 let ready_after_sample_us = (t_ready - t_first) * 1e6
 echo "ready_after_sample_us = $&ready_after_sample_us"
 .endc

@@ -3,7 +3,7 @@ Peahold loop: phase margin of the core loop with and without the hold capacitor,
 * with Tian's voltage and current injection. The buffer loop is opened at its
 * feedback gate, where one voltage injection is exact.
 
-.param hold=0 boost_on=0
+.param hold=0 boost_on=0 bypass=0
 
 Vdda vdda 0 {vdd}
 
@@ -25,7 +25,9 @@ Vs core_s 0 {hold * vdd}
 Vsb core_sb 0 {vdd - hold * vdd}
 Vg core_g 0 {vdd - hold * vdd}
 Vgb core_gb 0 {hold * vdd}
-Xsh vbg core_hold core_guard core_s core_sb core_g core_gb vdda 0 pea_sh
+Vbypass core_bypass 0 {bypass * vdd}
+Vbypassb core_bypassb 0 {vdd - bypass * vdd}
+Xsh vbg core_hold core_guard core_s core_sb core_g core_gb core_bypass core_bypassb vdda 0 pea_sh
 Vguard core_guard 0 1.15
 Rhold_set core_hold core_guard 1G
 
@@ -42,8 +44,15 @@ Vbuf_in buf_in 0 1.15
 save all
 
 * core loop: two runs, voltage then current injection
-foreach hold_case 0 1
-  alterparam hold=$hold_case
+foreach hold_case 0 1 2
+  alterparam hold=1
+  alterparam bypass=0
+  if $hold_case = 0
+    alterparam hold=0
+  end
+  if $hold_case = 1
+    alterparam bypass=1
+  end
   reset
   alter Vinject acmag=1
   alter Iinject acmag=0

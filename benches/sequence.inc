@@ -7,6 +7,7 @@
 .param edge=5n
 
 * first wake: core, switches, guard open, boost and buffer from en
+* The boost, which also bypasses the noise filter, ends three clocks before the opening.
 Vcore core_on_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vddd} {t_open+0.5u} {vddd} {t_open+0.5u+edge} 0
 + {t_refresh} 0 {t_refresh+edge} {vddd} {t_refresh+4u} {vddd} {t_refresh+4u+edge} 0)
 Vcoreb core_onb_s 0 pwl(0 {vddd} {t_en} {vddd} {t_en+edge} 0 {t_open+0.5u} 0 {t_open+0.5u+edge} {vddd}
@@ -19,8 +20,8 @@ Vgopen gopen_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vddd} {t_open+0.25u} {vddd} {t_op
 + {t_refresh+2.25u} 0 {t_refresh+2.25u+edge} {vddd} {t_refresh+3.75u} {vddd} {t_refresh+3.75u+edge} 0)
 Vgopenb gopenb_s 0 pwl(0 {vddd} {t_en} {vddd} {t_en+edge} 0 {t_open+0.25u} 0 {t_open+0.25u+edge} {vddd}
 + {t_refresh+2.25u} {vddd} {t_refresh+2.25u+edge} 0 {t_refresh+3.75u} 0 {t_refresh+3.75u+edge} {vddd})
-Vboost boost_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vddd} {t_open-0.5u} {vddd} {t_open-0.5u+edge} 0)
-Vboostb boostb_s 0 pwl(0 {vddd} {t_en} {vddd} {t_en+edge} 0 {t_open-0.5u} 0 {t_open-0.5u+edge} {vddd})
+Vboost boost_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vddd} {t_open-1.5u} {vddd} {t_open-1.5u+edge} 0)
+Vboostb boostb_s 0 pwl(0 {vddd} {t_en} {vddd} {t_en+edge} 0 {t_open-1.5u} 0 {t_open-1.5u+edge} {vddd})
 Vbufen bufen_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vddd})
 Vbufenb bufenb_s 0 pwl(0 {vddd} {t_en} {vddd} {t_en+edge} 0)
 

@@ -29,7 +29,7 @@ Viok iok_out iok 0
 Xcore vbg 0 tail dp dn pea_core
 Xamp vdda 0 vbg tail dp dn icore iok on onb amp_ok pea_amp
 Xstart vdda 0 vbg on onb icore dp pea_startup
-Xsh vbg vhold vref s sb g gb vdda 0 pea_sh
+Xsh vbg vhold vref s sb g gb s sb vdda 0 pea_sh
 Xbuf vdda 0 vhold vref vref ibuf 0 vdda bufen bufenb pea_buf
 Rload vref 0 1Meg
 Cload vref 0 5p

@@ -17,10 +17,10 @@ Rload vref 0 1Meg
 Cload vref 0 5p
 
 * The final value comes from the same circuit left tracking for 40 us before its
-* sample. Its settled core is read 1 us before that sample, ahead of the kick that
-* the end of the boost leaves on the hold node. en just before a clock edge gives
-* 3.0 us of tracking, en just after one gives 3.5 us. Each wake prints the core's
-* error at the switch opening as well.
+* sample. Its settled core is read 1.5 us before that sample, just before the boost
+* ends, ahead of the kick that the end of the boost leaves on the hold node. en just
+* before a clock edge gives 3.0 us of tracking, en just after one gives 3.5 us. Each
+* wake prints the core's error at the switch opening as well.
 .control
 save v(vref) v(xdut.vbg)
 
@@ -30,7 +30,7 @@ alterparam t_open=48u
 alterparam vhold_start=0
 reset
 tran 10n 63u uic
-meas tran vbg_settled find v(xdut.vbg) at=46.99u
+meas tran vbg_settled find v(xdut.vbg) at=46.49u
 meas tran vref_final find v(vref) at=63u
 echo "vref_final_v = $&vref_final"
 set final = $&vref_final

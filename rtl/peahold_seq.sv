@@ -8,8 +8,10 @@
 // Orderings on every sample. The guard opens half a clock before the switches close on a
 // refresh, and closes half a clock after they open. The core stays on one full clock after
 // the switches open, so it never loses its current while they are still closed. The boost,
-// on the first wake only, ends one clock before the switches open, so the kick that ending
-// it leaves on the hold node is removed by the core first.
+// on the first wake only, also bypasses the hold path's noise filter. It ends three clocks
+// before the switches open, so the last 1.5 us of the first wake track through the filter and
+// the kick that ending the boost leaves on the hold node settles through it. A refresh tracks
+// through the filter throughout.
 
 `default_nettype none
 
@@ -18,7 +20,8 @@ module peahold_seq #(
     parameter int unsigned RefreshWake  = 7,    // cycles from core on to switch opening on a refresh
     parameter int unsigned SampleCycles = 2,    // cycles the switches close on a refresh
     parameter int unsigned Period       = 1000, // cycles from sample to sample
-    parameter int unsigned ReadyDelay   = 3     // cycles from the first sample to ready
+    parameter int unsigned ReadyDelay   = 3,    // cycles from the first sample to ready
+    parameter int unsigned BoostLead    = 3     // cycles from the boost's end to the first sample
 ) (
     input  wire  clk,
     input  wire  en,
@@ -144,7 +147,8 @@ module peahold_seq #(
     core_on = arst_n & (first | core_late);
     samp    = arst_n & (first | state == SAMPLE);
     gopen   = arst_n & (first | guard_late);
-    boost   = arst_n & first & ~(state == SAMPLE && count == 0);
+    boost   = arst_n & first & ~(state == SAMPLE)
+              & ~(state == WAKE && count < CountWidth'(BoostLead - SampleCycles));
     bufen   = arst_n;
     core_onb = ~core_on;
     sampb    = ~samp;

@@ -1,10 +1,20 @@
-* sample-and-hold, two series gates and a guard onto a MIM hold capacitor
+* sample-and-hold, a noise filter, two series gates and a guard onto a MIM hold capacitor
 * Junctions for one finger of width W: as=ad=W*0.34u, ps=pd=2*(W+0.34u).
-.subckt pea_sh vin vhold vguard s sb g gb vdda vss
+.subckt pea_sh vin vhold vguard s sb g gb bypass bypassb vdda vss
 
-* TG1, core to middle node
-XN1 mid s vin vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP1 mid sb vin vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* noise filter, about 52 kohm
+* With the hold capacitor it makes a pole near 0.75 MHz, below the core loop's crossover, so a
+* sample freezes less than half of the core's wideband noise. The time constant of about 0.2 us
+* leaves five of them in the last microsecond of tracking, where the filter is always in.
+XRfilter vin filtered vss rppd w=0.5u l=100u b=0
+
+* filter bypass, closed while the first wake charges the capacitor from empty
+XNbypass filtered bypass vin vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPbypass filtered bypassb vin vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* TG1, filter to middle node
+XN1 mid s filtered vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP1 mid sb filtered vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TG2, middle node to hold node
 * The nwell of the TG2 PMOS and its dummy is tied to the middle node, which the guard holds at vref,
@@ -24,6 +34,7 @@ XPg mid gb vguard vdda sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.
 XCh vhold vss cap_cmim w=52u l=52u
 
 * wire loads
+XWfiltered filtered vss cparasitic c=5f
 XWmid mid vss cparasitic c=5f
 XWhold vhold vss cparasitic c=5f
 .ends pea_sh

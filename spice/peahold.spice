@@ -21,7 +21,7 @@ Xamp vdda vss vbg tail dp dn icore iok core_on_hv core_onb_hv amp_ok pea_amp
 Xstart vdda vss vbg core_on_hv core_onb_hv icore dp pea_startup
 
 * sample, hold and buffer
-Xsh vbg vhold vref samp_hv sampb_hv guard_hv guardb_hv vdda vss pea_sh
+Xsh vbg vhold vref samp_hv sampb_hv guard_hv guardb_hv boost_hv boostb_hv vdda vss pea_sh
 Xbuf vdda vss vhold vref vref ibuf boost_hv boostb_hv bufen_hv bufenb_hv pea_buf
 
 * wire loads
