@@ -10,9 +10,10 @@ all: run
 
 rtl: build/peahold_seq.vvp
 
-# the core's netlist is typed out again by its generator on every build
+# the core's netlist and the power-down probe list are typed out again on every build
 netlist:
 	python3 spice/gen_pea_core.py spice/pea_core.spice
+	python3 benches/powerdown_probes.py benches/powerdown_probes.inc
 
 build/peahold_seq.vvp: $(RTL)
 	mkdir -p build

@@ -1,8 +1,9 @@
 Peahold powerup: vdda ramps with en already high, first held value when ready rises
 .include spice/peahold.spice
 
-* vdda ramps in 1 us from 1 us, vddd and en are up from the start
-Vdda vdda_source 0 pwl(0 0 1u 0 2u {vdd})
+* vdda ramps from 1 us over ramp, vddd and en are up from the start
+.param ramp=1u
+Vdda vdda_source 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
 Rdda vdda_source vdda 2
 Cdda vdda 0 100p
 Vddd vddd_source 0 {vddd}
@@ -12,30 +13,37 @@ Cddd vddd 0 100p
 Vclock_control clock_control 0 0
 Ren vddd en 1k
 Cen en 0 20f
-Vreq req_source 0 pwl(0 0 40.1u 0 40.11u {vddd} 42u {vddd} 42.01u 0)
+Vreq req_source 0 pwl(0 0 {ramp+39.1u} 0 {ramp+39.11u} {vddd} {ramp+41u} {vddd} {ramp+41.01u} 0)
 Rreq req_source refresh_req 1k
 Creq refresh_req 0 20f
 
 .include benches/sequencer.inc
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
 
+* The RTL needs the 20 ns maximum step through the whole ramp.
+.tran 20n {ramp+47u} uic
+
 * The value held when ready rises is compared with the value a requested refresh
-* holds 30 us later, from a core whose bias has long settled.
+* holds once vdda is up, from a core whose bias has long settled.
 .control
-save v(vref) v(ready) v(xdut.samp_hv) v(por_n)
-tran 20n 48u uic
+save v(vref) v(ready) v(xdut.samp_hv) v(por_n) v(vdda)
+run
 meas tran t_ready when v(ready)=0.5 rise=1
 meas tran t_first when v(xdut.samp_hv)=1.5 fall=1
 meas tran t_refresh when v(xdut.samp_hv)=1.5 fall=2
+meas tran t_release when v(por_n)=0.6 rise=1
+meas tran vdda_release find v(vdda) at=t_release
 let t_ready_read = t_ready + 0.5u
 let t_refresh_read = t_refresh + 2u
 meas tran vref_at_ready find v(vref) at=t_ready_read
 meas tran vref_refreshed find v(vref) at=t_refresh_read
+meas tran vdda_refreshed find v(vdda) at=t_refresh_read
 let vref_error_mv = abs(vref_at_ready - vref_refreshed) * 1e3
 let ready_us = t_ready * 1e6
 let first_sample_us = t_first * 1e6
 echo "vref_error_mv = $&vref_error_mv"
 echo "ready_us = $&ready_us"
 echo "first_sample_us = $&first_sample_us"
+echo "release_vdda_v = $&vdda_release"
 .endc
 .end

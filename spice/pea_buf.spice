@@ -73,6 +73,9 @@ XRl2 vout rl2 vss rppd w=0.5u l=480u b=0
 XNl2 rl2 boost vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * power-down clamps
+* The tail goes to vdda, not to ground, because the input device's gate stays on the
+* held value and would conduct from the vm clamp into a grounded tail.
+XPct tail en vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPcm vm en vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNcg vg enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XNco vout enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
