@@ -126,6 +126,143 @@ commit 9b12f3a, and for vddd_ramp, clock_stop and the fast corner at 3.0 V from
      - wakeup (t_wake_us, sample_error_mv)
      - fixed. Rows wakeup and core_settled, every corner.
 
+Review of the first landing and of the resize
+---------------------------------------------
+
+The first landing was reviewed as a whole circuit, every leaf netlist, the sequencer, the
+benches and the waveforms of a cycle run, which gave V1 to V10. The plan for the core's
+resize was then read against the specification, the netlists and the benches, which gave
+W1 to W5. Status words are as above. The figures come from ``signoff sim`` runs named in
+each row and in ``doc/mismatch.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - At every core turn-on vbg ran to about 3.1 V, then dipped to 0.4 V and took about
+       0.8 us to recover, because the sink was held off while the pull-up turned on at
+       full strength.
+     - serious
+     - The pull-up's gate now follows pbias through about 0.26 Mohm of rppd, so its current builds over about 100 ns while the tail is already on, and the start-up cell ties dp to vbg below one threshold instead of pulling dp down from icore.
+     - row turn_on_overshoot (cycle), every corner
+     - fixed. Peak 39, 22 and 90 mV above the settled value at tt, slow and fast on the first wake, at most 31, 15 and 80 mV on the refreshes (signoff sim cycle on the resized core).
+   * - V2
+     - vref moved 1.0 to 1.1 mV peak to peak across every refresh.
+     - serious
+     - The request now comes 6.5 us after the timed refresh's turn-off, and the cycle bench
+       judges the deviation from the levels before and after each refresh apart from the
+       net step. The start-up cell no longer has a gate on icore, which the always-on bias shares with the buffer, so the core's turn-on and turn-off no longer kick the buffer's bias.
+     - rows refresh_glitch (0.5 mV) and refresh_step (0.3 mV), cycle, every corner
+     - fixed. Glitch 0.37 to 0.38, 0.35 to 0.39 and 0.36 mV at tt, slow and fast (signoff sim cycle on the resized core). About 0.3 mV of what remains is the hold node tracking out the last sample's pedestal.
+   * - V3
+     - The wakeup, tc and psrr benches replay the sequencer's timing instead of running
+       its RTL, so a change of the RTL's counts would go unseen.
+     - serious
+     - A test that runs the RTL in Icarus and compares the replay's instants.
+     - logic bench (not built)
+     - open, with the logic and flow work. The boost's end moved in both the RTL and the
+       replay by hand in this step.
+   * - V4
+     - No bench showed that every node but the hold node is driven in power-down.
+     - serious
+     - benches/powerdown.sp probes each net with 1 nA of both signs from 50 us after en
+       falls and judges it against 30 Mohm, checking that por_n and the bias stay put.
+       The buffer tail, which only the floating hold node held, is now clamped to vdda.
+     - row undriven_nodes, every corner; tests/test_powerdown.py on two planted floating nets
+     - fixed. No undriven net at tt, slow or fast (signoff sim powerdown), and the test finds both planted nets.
+   * - V5
+     - Mismatch 8.9 mV against 10 mV, and the npn array alone gave 6.9 mV.
+     - moderate
+     - The contribution table (``doc/mismatch.rst``) showed the npn array (6.3 mV), the pair's
+       load (3.8 mV) and the pair (2.5 mV). The array went to 64 and 512 units, the pair to
+       twice its area and the load was degenerated with rppd.
+     - rows mismatch and mismatch_stretch
+     - mismatch met, 5.22 mV over 30 seeds. The stretch row (5 mV) is missed after three
+       recorded attempts, best 5.05 mV (``runs/mismatch_attempt*.csv``), and stands on
+       ``signoff/pending``.
+   * - V6
+     - The sequencer's controls are combinational decodes ANDed with en and por_n, which a
+       synthesised netlist can glitch.
+     - moderate
+     - Register every control.
+     - logic bench (not built)
+     - open, with the logic and flow work.
+   * - V7
+     - The average current counts the sequencer as drawing nothing.
+     - moderate
+     - The routed sequencer's power from the flow, with a goal on the sum.
+     - flow bench (not built)
+     - open, with the logic and flow work.
+   * - V8
+     - Each opening froze about 1.1 mV rms of the core's wideband noise on the hold
+       capacitor.
+     - serious
+     - A 50 kohm filter in series with the hold capacitor, bypassed by the boost while the
+       first wake charges it, and benches/noise.sp, a .noise run of the tracking state.
+     - row hold_noise (0.4 mV), every corner
+     - open. 0.91 mV at tt on the resized core. The rest comes from the bias chain through the amplifier's leg, and three attempts to filter it are recorded in runs/hold_noise_attempts.txt. Listed on signoff/pending.
+   * - V9
+     - On a 1 ms vdda ramp with en high the reset released at 1.09 to 1.49 V and the first
+       sample was taken far below the core's range.
+     - serious
+     - A vdda level detector in pea_por with hysteresis holds the reset until about 2.7 V.
+     - row powerup_sample with 1 us and 1 ms ramps, every corner
+     - fixed. The first sample after a 1 ms ramp is within 0.30, 0.03 and 0.52 mV of a later refresh at tt, slow and fast, and the reset releases at 2.70 to 2.73 V (signoff sim powerup with ramp=1m, circuit before the resize).
+   * - V10
+     - The npn array's mismatch is a PTAT error and spreads each part's TC (6.3 to
+       45.5 ppm/C over 16 seeds).
+     - moderate
+     - The resize halves the npn term. The model's yield is to cover it later.
+     - tc with 30 seeds at tt, run once outside CI
+     - recorded. 4.2 to 27.9 ppm/C over 30 seeds at tt, mean 10.1 ppm/C (doc/mismatch.rst). The model's yield is not built.
+   * - W1
+     - With 64 and 512 units c carries about 1.75 pF more than a, so at turn-on a leads b
+       and the pair steers vbg high.
+     - serious
+     - A 1.73 pF capacitor on a (Xbal in pea_core) balances the two nodes. V1 is repaired
+       on the resized netlist.
+     - row turn_on_overshoot; core_settled and wakeup on the extracted core come with the drawn core
+     - fixed on the schematic (V1 row). The extracted core comes with the drawn core.
+   * - W2
+     - The extracted netlist gives every npn unit the kit's default self-heating.
+     - serious
+     - Sign off on the project's own extraction with selft=0 if the extracted runs stall.
+     - every extracted run
+     - open, with the drawn core.
+   * - W3
+     - The V2 window overlapped the requested refresh, and the peak-to-peak counted the
+       legitimate level correction.
+     - serious
+     - Request moved to 521.1 us, run lengthened to 532 us, glitch judged against the levels
+       before and after, step bounded apart.
+     - rows refresh_glitch and refresh_step
+     - fixed in the bench.
+   * - W4
+     - A power-down probe can fail falsely on the weak bias nodes or pass falsely on a
+       floating node with picofarads.
+     - serious
+     - 1 nA probes of both signs from 50 us after en falls, 35 us windows, a 30 Mohm limit
+       between the weakest real drive and a floating 1 pF net, checks of por_n and the bias,
+       and a test on known positives.
+     - tests/test_powerdown.py, row undriven_nodes
+     - fixed. The detector's own nodes read 19 and 21 Mohm at the slow corner, so the margin
+       to the limit is small there.
+   * - W5
+     - Four times the buffer's mirror area would cost about 10 degrees of its margin for a
+       1 mV share.
+     - moderate
+     - The table decided. The buffer's share is 1.09 mV and it was left as it is. The core
+       amplifier's load was degenerated with rppd rather than enlarged.
+     - buffer_stability and wakeup at fast
+     - fixed. Core phase margin at fast 64.3 degrees and buffer 59.4 degrees, wake-up 3.39 us at fast (signoff sim loop and wakeup on the resized core).
+
 Crossings
 ---------
 

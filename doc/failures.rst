@@ -94,6 +94,52 @@ Buffer supply rejection fell to 47.8 dB
    The auxiliary pair's n-well on vdda coupled into the hold node. The well now sits on
    the pair's own tail.
 
+Mismatch over the stretch goal with 16 and 128 units
+   With mismatch on in one group of devices at a time (``doc/mismatch.rst``), the npn
+   array gave 6.3 mV, the pair's load 3.8 mV and the pair 2.5 mV of 8.9 mV, because an
+   offset at the pair reaches vbg about ten times larger. The array went to 64 and 512
+   units at about 11 uA a branch (half the old current density), the pair to twice its
+   area, and the load was degenerated with 47 kohm of rppd. The first try also filtered
+   the amplifier's bias leg, whose slow turn-on left one seed unsettled at its sample
+   (8.50 mV). Without the filter the core gives 5.22 mV. Pair and load at twice that
+   area gave 5.05 mV and cost 6 degrees of the core's margin at fast, so the stretch goal
+   is not met (records in ``runs/mismatch_attempt*.csv``).
+
+Re-centring the resized core
+   At half the current density a and b sit about 18 mV lower and the untrimmed core gave
+   1.136 V with a falling TC. R1 went from 38 to 41 units of the new 4u unit, which gives
+   1.160 V, and the pull-up went to 108 um and the sink to 16 um for the doubled core
+   current, which keeps dp within about 10 mV of dn.
+
+Filtered bias leg kicked at every wake
+   An RC on the leg's gate cut the core's noise at the hold node from 1.1 to 0.57 mV, but
+   the leg's drain swings by about 2.2 V when the core turns on, and its gate-drain
+   capacitance kicked the filtered gate by 63 mV at tt. The kick decayed with the filter's
+   time constant, so the core had not settled at the opening. With a 2 pF filter
+   capacitor, charged only by the 105 nA bias, the amplifier also reported its bias
+   good 18 us after the supply ramp. A 13.5 fF capacitor from the inverted enable
+   cancelled most of the kick, but the core was still 0.37 mV off at the opening, so the
+   leg is unfiltered and the hold-node noise row stays open (``runs/hold_noise_attempts.txt``).
+
+Sampled core noise
+   Each opening froze the core's wideband noise on the hold capacitor, 1.10 mV rms at tt
+   in a .noise run of the tracking state. A 50 kohm rppd filter now sits in series with
+   the hold capacitor and the boost bypasses it while the first wake charges the
+   capacitor, and the boost ends three clocks before the opening. On the resized core this
+   gives 0.91 mV at tt, and most of what remains comes from the bias chain.
+
+First sample on a slow vdda ramp
+   pea_por released the sequencer once the bias and the amplifier reported good, at vdda
+   of 1.09 to 1.49 V, so on a 1 ms ramp the core was sampled far below its range. A vdda
+   level detector now holds the reset until about 2.7 V and asserts it again below about
+   2.55 V.
+
+Buffer tail floating in power-down
+   With its enable switch off, the buffer's tail was held only through the input device,
+   whose gate sits on the floating hold node, and only in one direction. A PMOS clamps it
+   to vdda in power-down. A clamp to ground would let the input device draw about 14 uA
+   from the mirror clamp.
+
 Simulation
 ----------
 
@@ -145,3 +191,24 @@ Time step too small in the cold tc run at the fast corner
    The same deck ran with any small change of the tolerances, so it was a marginal
    step. The charge tolerance is now 1e-15 C instead of ngspice's 1e-14 C, which is
    tighter, and the run passes.
+
+Probed nets running away
+   Under 1 nA a floating net met only ngspice's gmin and ran towards volts. Diode clamps
+   in the power-down bench stop it just outside the rails.
+
+Noise bench operating point
+   Without node sets the operating point of the tracking state sometimes failed gmin and
+   source stepping and fell back to a transient operating point, and with the resized core
+   it did not converge at the slow corner at all. The bench sets vbg, the hold node, vref
+   and the core and amplifier nodes near their typical values.
+
+Per-device noise totals
+   ngspice 45's integrated per-device totals are wrong for OSDI devices (0.05 V for one
+   core rppd unit against a 1.1 mV total). Device shares are integrated from the spectral
+   densities instead.
+
+DC temperature sweep of the resized core
+   A DC sweep of the core loop from -20 to 85 C, used to trim R1 on an earlier cut of the
+   resize, stalled in gmin stepping at the cold end once the load was degenerated. The
+   trim was checked with the tc bench instead, which powers up from zero at each
+   temperature (10.4, 28.5 and 4.9 ppm/C at tt, slow and fast).

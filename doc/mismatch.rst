@@ -55,3 +55,61 @@ larger at vbg: (1 + R1/R2) times the divider's gain, plus twice Ra over R2, beca
 the branch currents run through Ra. So the pair and its load, together 4.5 mV, matter
 nearly as much as the npn array, and the rest of the circuit hardly at all. The buffer's
 1.1 mV is small beside them, so its mirror was left as it is.
+
+After the resize
+----------------
+
+The resized core (commit 9033f64: 64 and 512 npn units at about 11 uA a branch, pair of
+four 56/7 um fingers a side, load 56/7 um with 47 kohm of rppd under each device) gives
+5.22 mV over the same 30 seeds, which meets the 10 mV row with 48 % margin and misses the
+5 mV stretch goal. The groups were not run one at a time again, because a sample of the
+resized core takes about six times as long. Three attempts at the stretch goal are in
+``runs/mismatch_attempt1.csv`` to ``runs/mismatch_attempt3.csv``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change against the circuit before
+     - Sigma, 30 seeds
+   * - 1
+     - resize, and the amplifier's bias leg behind an RC filter
+     - 8.50 mV (one seed still unsettled at its sample, 1202.8 mV)
+   * - 2
+     - resize without the filter, kept
+     - 5.22 mV
+   * - 3
+     - as 2, pair and load at twice the gate area
+     - 5.05 mV, core phase margin at fast 49.6 against 55.4 degrees
+
+Spread of the temperature coefficient
+-------------------------------------
+
+The npn array's area error is a PTAT term, so it moves each part's TC as well as its
+level. The tc bench was run once with 30 seeds at tt outside CI (``signoff sim
+signoff/peahold.toml tc --corner tt --samples 30`` on a clean clone of commit 31be0b4,
+values in ``runs/tc_30_seeds_31be0b4.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Seeds
+     - Box TC, lowest to highest
+     - Mean
+     - Standard deviation
+   * - 16 and 128 units, from the review of the first landing
+     - 16
+     - 6.3 to 45.5 ppm/C
+     - 21.6 ppm/C
+     - 13.2 ppm/C
+   * - 64 and 512 units
+     - 30
+     - 4.2 to 27.9 ppm/C
+     - 10.1 ppm/C
+     - 5.6 ppm/C
+
+The nominal TC at tt on that commit is 11.3 ppm/C. Without mismatch the slow corner sits
+higher (28.5 ppm/C in a ``signoff sim`` tc run of the resized core before the hold
+filter), so a part there can come nearer the 60 ppm/C limit than these tt seeds show.
+The model's yield is to cover it.

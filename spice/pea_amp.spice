@@ -34,14 +34,21 @@ XRsp sp vss vss rppd w=2u l=360u b=0
 * takes back a charge kick on the hold node.
 * The sink is short to keep its gate capacitance well below the Miller capacitor, and 16 um wide
 * so that dp sits within about 10 mV of dn at every corner.
-Xpull vbg pbias vdda vdda sg13_hv_pmos w=108u l=0.6u ng=1 as=36.72p ad=36.72p ps=216.7u pd=216.7u
+Xpull vbg pgate vdda vdda sg13_hv_pmos w=108u l=0.6u ng=1 as=36.72p ad=36.72p ps=216.7u pd=216.7u
 Xsink vbg dp vss vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* pull-up ramp, about 0.26 Mohm
+* The pull-up's gate follows pbias through this resistor, so its current builds over about 100 ns
+* after a turn-on while the tail is already on. The pair then holds the sink by the time vbg nears
+* its level, and vbg no longer runs to the rail.
+XRramp pbias pgate vss rppd w=0.5u l=500u b=0
 
 * Miller capacitor, 0.7 pF
 Xcc vbg dp cap_cmim w=21.6u l=21.6u
 
 * power-down clamps
 Xoffp pbias on vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xoffg pgate on vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xoffv vbg onb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xofft tail onb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xoffp2 dp onb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -59,6 +66,7 @@ Xokn ok iok vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 
 * wire loads
 Xwp pbias vss cparasitic c=5f
+Xwg pgate vss cparasitic c=5f
 Xwd dp vss cparasitic c=5f
 Xwn dn vss cparasitic c=5f
 Xwt tail vss cparasitic c=5f
