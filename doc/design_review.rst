@@ -261,7 +261,7 @@ each row and in ``doc/mismatch.rst``.
      - The table decided. The buffer's share is 1.09 mV and it was left as it is. The core
        amplifier's load was degenerated with rppd rather than enlarged.
      - buffer_stability and wakeup at fast
-     - fixed. Core phase margin at fast 64.3 degrees and buffer 59.4 degrees, wake-up 3.39 us at fast (signoff sim loop and wakeup on the resized core).
+     - fixed. Core phase margin at least 53.6 degrees and buffer 59.4 degrees at fast, wake-up 3.39 us at fast (signoff sim loop and wakeup on the resized core with its turn-on repair).
 
 Crossings
 ---------

@@ -140,6 +140,24 @@ Buffer tail floating in power-down
    to vdda in power-down. A clamp to ground would let the input device draw about 14 uA
    from the mirror clamp.
 
+Core turn-on overshoot
+   At every turn-on vbg ran to about 3.1 V and then fell to 0.3 V. The pull-up came on at
+   full strength while the start-up follower held the sink off, and vbg's rise kicked
+   icore and nbias up through the follower, so the leg pulled pbias 0.7 V past its level.
+   The pull-up's gate now follows pbias through about 0.26 Mohm of rppd, with its own
+   power-down clamp, so the tail and pair are on before the pull-up, and the start-up
+   cell no longer touches icore. The overshoot is now 39, 22 and 90 mV at tt, slow and
+   fast.
+
+Bias line kicked at every refresh
+   The start-up follower's gate was icore. When vbg was clamped at turn-off the follower
+   turned fully on and took its channel charge from icore, which dropped 0.6 V, and
+   XPcore's drain-gate capacitance carried this onto vp, which feeds the buffer's bias,
+   so vref moved about 0.5 mV. The follower is replaced by a switch from dp to vbg that a
+   sensor on vbg drives against a weak PMOS load. A smaller term from the leg's drain
+   discharging at turn-off remains (vp moves 0.8 mV), and about 0.3 mV of the glitch
+   comes from the hold node tracking out the last sample's pedestal.
+
 Simulation
 ----------
 
