@@ -184,9 +184,9 @@ each row and in ``doc/mismatch.rst``.
        load (3.8 mV) and the pair (2.5 mV). The array went to 64 and 512 units, the pair to
        twice its area and the load was degenerated with rppd.
      - rows mismatch and mismatch_stretch
-     - mismatch met, 5.22 mV over 30 seeds. The stretch row (5 mV) is missed after three
-       recorded attempts, best 5.05 mV (``runs/mismatch_attempt*.csv``), and stands on
-       ``signoff/pending``.
+     - fixed. 3.84 mV over 30 seeds (signoff run at 8b8ac8c), which meets the 5 mV stretch
+       row as well. Runs before the turn-on repair read 5.05 to 8.50 mV, because some seeds
+       had not settled at their sample (``doc/mismatch.rst``).
    * - V6
      - The sequencer's controls are combinational decodes ANDed with en and por_n, which a
        synthesised netlist can glitch.
@@ -207,7 +207,7 @@ each row and in ``doc/mismatch.rst``.
      - A 50 kohm filter in series with the hold capacitor, bypassed by the boost while the
        first wake charges it, and benches/noise.sp, a .noise run of the tracking state.
      - row hold_noise (0.4 mV), every corner
-     - open. 0.91 mV at tt on the resized core. The rest comes from the bias chain through the amplifier's leg, and three attempts to filter it are recorded in runs/hold_noise_attempts.txt. Listed on signoff/pending.
+     - open. 0.79 mV at tt on the resized core (signoff run at 8b8ac8c). The rest comes from the bias chain through the amplifier's leg, and three attempts to filter it are recorded in runs/hold_noise_attempts.txt. Listed on signoff/pending.
    * - V9
      - On a 1 ms vdda ramp with en high the reset released at 1.09 to 1.49 V and the first
        sample was taken far below the core's range.

@@ -99,11 +99,13 @@ Mismatch over the stretch goal with 16 and 128 units
    array gave 6.3 mV, the pair's load 3.8 mV and the pair 2.5 mV of 8.9 mV, because an
    offset at the pair reaches vbg about ten times larger. The array went to 64 and 512
    units at about 11 uA a branch (half the old current density), the pair to twice its
-   area, and the load was degenerated with 47 kohm of rppd. The first try also filtered
-   the amplifier's bias leg, whose slow turn-on left one seed unsettled at its sample
-   (8.50 mV). Without the filter the core gives 5.22 mV. Pair and load at twice that
-   area gave 5.05 mV and cost 6 degrees of the core's margin at fast, so the stretch goal
-   is not met (records in ``runs/mismatch_attempt*.csv``).
+   area, and the load was degenerated with 47 kohm of rppd. The core now gives 3.84 mV.
+
+Unsettled seeds in the mismatch runs
+   Before the turn-on repair, the resized core's loop sat near 0.55 V for up to 2 us after
+   turn-on, so some seeds were still settling at their sample and the sigma read 5.05 to
+   8.50 mV (``runs/mismatch_attempt*.csv``). The same sizes give 3.84 mV with the repaired
+   turn-on.
 
 Re-centring the resized core
    At half the current density a and b sit about 18 mV lower and the untrimmed core gave
@@ -126,7 +128,7 @@ Sampled core noise
    in a .noise run of the tracking state. A 50 kohm rppd filter now sits in series with
    the hold capacitor and the boost bypasses it while the first wake charges the
    capacitor, and the boost ends three clocks before the opening. On the resized core this
-   gives 0.91 mV at tt, and most of what remains comes from the bias chain.
+   gives 0.79 mV at tt, and most of what remains comes from the bias chain.
 
 First sample on a slow vdda ramp
    pea_por released the sequencer once the bias and the amplifier reported good, at vdda

@@ -59,28 +59,35 @@ nearly as much as the npn array, and the rest of the circuit hardly at all. The 
 After the resize
 ----------------
 
-The resized core (commit 9033f64: 64 and 512 npn units at about 11 uA a branch, pair of
-four 56/7 um fingers a side, load 56/7 um with 47 kohm of rppd under each device) gives
-5.22 mV over the same 30 seeds, which meets the 10 mV row with 48 % margin and misses the
-5 mV stretch goal. The groups were not run one at a time again, because a sample of the
-resized core takes about six times as long. Three attempts at the stretch goal are in
-``runs/mismatch_attempt1.csv`` to ``runs/mismatch_attempt3.csv``:
+The resized core (64 and 512 npn units at about 11 uA a branch, pair of four 56/7 um
+fingers a side, load 56/7 um with 47 kohm of rppd under each device) gives 3.84 mV over
+the same 30 seeds in ``signoff run`` at commit 8b8ac8c, which meets the 5 mV stretch goal
+and the 10 mV row with 62 % margin. The groups were not run one at a time again,
+because a sample of the resized core takes about six times as long.
+
+On the way, three runs of the same bench were made before the core's turn-on was
+repaired. There the old start-up follower let the loop sit near 0.55 V for up to 2 us
+after turn-on, so a few seeds had not settled at their sample, and the sigma read high
+(records in ``runs/mismatch_attempt1.csv`` to ``runs/mismatch_attempt3.csv``):
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
-     - Change against the circuit before
+   * - Run
+     - Circuit
      - Sigma, 30 seeds
    * - 1
-     - resize, and the amplifier's bias leg behind an RC filter
-     - 8.50 mV (one seed still unsettled at its sample, 1202.8 mV)
+     - resize, the amplifier's bias leg behind an RC filter, old start-up
+     - 8.50 mV (one seed unsettled at its sample, 1202.8 mV)
    * - 2
-     - resize without the filter, kept
+     - resize without the filter, old start-up
      - 5.22 mV
    * - 3
      - as 2, pair and load at twice the gate area
      - 5.05 mV, core phase margin at fast 49.6 against 55.4 degrees
+   * - final
+     - as 2, with the repaired turn-on, commit 8b8ac8c
+     - 3.84 mV
 
 Spread of the temperature coefficient
 -------------------------------------

@@ -33,40 +33,59 @@ d_cosim.
 Results
 -------
 
-Every figure below comes from `signoff run signoff/peahold.toml` at commit 9b12f3a,
-on the schematics with junction areas and estimated wire loads (transistors, no
-extracted layout yet), at the locked corners: tt (tt, 3.3 V, 27 C), slow (ss, wcs,
-3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The verdict of that run was SIGNOFF OPEN:
-every row that has a bench was met, and the four rows whose parts are not built yet
-(model, logic bench, flow) stand on `signoff/pending`.
+Every figure below comes from `signoff run signoff/peahold.toml` at commit 8b8ac8c, run by
+`.ci/run` on a clean clone, on the schematics with junction areas and estimated wire
+loads (transistors, no extracted layout yet), at the locked corners: tt (tt, 3.3 V,
+27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The verdict of
+that run had not ended when this was written. The figures in parentheses, for the 1 ms
+ramp and the power-down bench, come from `signoff sim` runs of those benches on the
+circuit before the core's resize (the powerup bench with `--at ramp=1m`), and the CI
+run's own values for them are in its report.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Held output after each of three samples | 1.05 to 1.30 V | 1.158 V | 1.163 V | 1.153 V | cycle |
-| Average current, load included | at most 6 uA | 3.28 uA | (2.71 uA) | (4.12 uA) | cycle |
-| Box TC, -20 to 85 C | at most 60 ppm/C | 5.5 | 20.8 | 10.3 | tc |
-| Mismatch sigma, 30 seeds at 27 C | at most 10 mV | 8.9 mV | | | mismatch |
-| Wake-up, enable to within 1.2 mV | at most 5 us | 4.03 us | 3.76 us | 4.31 us | wakeup |
-| Droop over 500 us at 85 C | at most 2 mV | 0.126 mV | 0.034 mV | 0.156 mV | droop |
+| Held output after each of three samples | 1.05 to 1.30 V | 1.161 V | 1.165 V | 1.156 V | cycle |
+| Average current, load included | at most 6 uA | 3.52 uA | (2.84 uA) | (4.52 uA) | cycle |
+| Box TC, -20 to 85 C | at most 60 ppm/C | 10.5 | 28.0 | 5.2 | tc |
+| Mismatch sigma, 30 seeds at 27 C | at most 10 mV | 3.84 mV | | | mismatch |
+| Wake-up, enable to within 1.2 mV | at most 5 us | 2.86 us | 3.53 us | 3.39 us | wakeup |
+| Droop over 500 us at 85 C | at most 2 mV | 0.007 mV | 0.026 mV | 0.016 mV | droop |
 | Supply rejection at 10 kHz, holding | at least 40 dB | 55.4 dB | 55.2 dB | 55.5 dB | psrr |
-| Core loop phase margin, worst case | at least 45 deg | 67.6 | 68.7 | 66.1 | loop |
+| Core loop phase margin, worst case | at least 45 deg | 57.2 | 60.4 | 53.6 | loop |
 | Buffer phase margin, worst mode | at least 45 deg | 65.1 | 68.6 | 59.4 | loop |
-| Start-up to 1 %, worst block | at most 2.5 us | 1.14 us | 1.53 us | 1.17 us | startup |
-| Core error at every switch opening | at most 0.1 mV | 0.053 mV | 0.046 mV | 0.056 mV | wakeup |
-| First sample after a vdda ramp with en high | at most 1.2 mV | 0.091 mV | 0.014 mV | 0.114 mV | powerup |
+| Start-up to 1 %, worst block | at most 2.5 us | 1.17 us | 1.56 us | 1.15 us | startup |
+| Core error at every switch opening | at most 0.1 mV | 0.002 mV | 0.004 mV | 0.007 mV | wakeup |
+| First sample after a 1 us vdda ramp with en high | at most 1.2 mV | 0.010 mV | 0.048 mV | 0.014 mV | powerup |
+| First sample after a 1 ms vdda ramp with en high | at most 1.2 mV | (0.30 mV) | (0.03 mV) | (0.52 mV) | powerup |
+| Nets not driven in power-down, hold node excepted | 0 | (0) | (0) | (0) | powerdown |
+| vbg above its settled value after each core turn-on | at most 100 mV | 39.1 mV | 22.0 mV | 89.8 mV | cycle |
+| vref outside its levels across a refresh | at most 0.5 mV | 0.384 mV | 0.387 mV | 0.362 mV | cycle |
+| Net step of vref across a refresh | at most 0.3 mV | 0.016 mV | 0.053 mV | 0.019 mV | cycle |
+| Noise on the hold node before an opening | at most 0.4 mV | 0.79 mV, missed | 0.60 mV, missed | 1.04 mV, missed | noise |
 | Model against transistors | at most 2 mV | not built | | | model |
-| Stretch: box TC at tt | at most 30 ppm/C | 5.5 | | | tc |
-| Stretch: mismatch sigma | at most 5 mV | 8.9 mV, missed | | | mismatch |
+| Stretch: box TC at tt | at most 30 ppm/C | 10.5 | | | tc |
+| Stretch: mismatch sigma | at most 5 mV | 3.84 mV | | | mismatch |
 
 The average current is judged at tt only, and the slow and fast values in parentheses
 are printed by the same bench. It counts vdda and vddd of the transistors. The
 sequencer runs as RTL and draws nothing in the simulation, and its switching current
-from the routed netlist is not estimated yet. The rows on the core error at every
-switch opening and on the first sample after a vdda ramp are the project's own. The
-rows on TC and wake-up hold the extracted core in the specification, and the core is
-not drawn yet. The wake-up figure is the worst of four first wakes, from an
-empty and from a stale 1.3 V hold capacitor, with en just before and just after a
-clock edge.
+from the routed netlist is not estimated yet. The rows from the core error at every
+switch opening down are the project's own. The rows on TC and wake-up hold the
+extracted core in the specification, and the core is not drawn yet. The wake-up figure
+is the worst of four first wakes, from an empty and from a stale 1.3 V hold capacitor,
+with en just before and just after a clock edge. The noise figure is an estimate from
+.noise of the tracking state just before an opening, because ngspice has no periodic
+noise analysis.
+
+The core was resized for mismatch from a table of each block's share
+(`doc/mismatch.rst`): the npn array went from 16 and 128 to 64 and 512 units at half
+the current density, the input pair doubled its area and its load was degenerated with
+rppd. Mismatch fell from 8.9 to 3.84 mV, which meets the 5 mV stretch goal. The npn array's PTAT error also spreads each part's
+TC. Over 30 seeds at tt the box TC runs from 4.2 to 27.9 ppm/C (mean 10.1), against 6.3
+to 45.5 ppm/C over 16 seeds before the resize. The held value still carries about
+0.8 mV rms of sampled noise at tt, most of it from the always-on bias through the core
+amplifier's bias leg, against 0.4 mV wanted, and three attempts to filter it are in
+`runs/hold_noise_attempts.txt`. That row stands on `signoff/pending`.
 
 Ports
 -----
@@ -99,14 +118,17 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 Run times
 ---------
 
-The cycle bench simulates 526 us of the whole circuit with the sequencer's RTL. On one
-thread at tt, a 50 us slice of it took 17 s and the whole run 1 min 42 s (ngspice 45,
-commit f63df24, with other simulations on the remaining cores). At commit 9b12f3a the
-whole of `.ci/run` on a fresh clone took 5 min 9 s on 8 cores, of which the
-specification check took 305 s.
+The cycle bench simulates 532 us of the whole circuit with the sequencer's RTL. With the
+resized core (676 npn units) one cycle run took 9 to 10 min on one thread with other
+simulations on the remaining cores, and a mismatch or tc sample about six times as long
+as with the 16/128 core. At commit 8b8ac8c, `.ci/run` on a fresh clone had run for more
+than 45 min on 8 cores and was not finished. Its test command spent 12 min 14 s in the
+pytest tests, most of it in the power-down bench's own test, and two other runs shared
+the machine for part of that time. CI no longer fits in 30 minutes.
 
 Documents
 ---------
 
 - `doc/design_review.rst`: the review of the plan, each case with its fix and status.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
+- `doc/mismatch.rst`: each block's share of the mismatch, the resize and the TC spread over 30 seeds.
