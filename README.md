@@ -38,9 +38,9 @@ Every figure below comes from `signoff run signoff/peahold.toml` at commit 8b8ac
 loads (transistors, no extracted layout yet), at the locked corners: tt (tt, 3.3 V,
 27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The verdict of
 that run had not ended when this was written. The figures in parentheses, for the 1 ms
-ramp and the power-down bench, come from `signoff sim` runs of those benches on the
-circuit before the core's resize (the powerup bench with `--at ramp=1m`), and the CI
-run's own values for them are in its report.
+ramp, come from `signoff sim` runs of the powerup bench with `--at ramp=1m` on the
+circuit before the core's resize, and the CI run's own values for them are in its
+report.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ run's own values for them are in its report.
 | Core error at every switch opening | at most 0.1 mV | 0.002 mV | 0.004 mV | 0.007 mV | wakeup |
 | First sample after a 1 us vdda ramp with en high | at most 1.2 mV | 0.010 mV | 0.048 mV | 0.014 mV | powerup |
 | First sample after a 1 ms vdda ramp with en high | at most 1.2 mV | (0.30 mV) | (0.03 mV) | (0.52 mV) | powerup |
-| Nets not driven in power-down, hold node excepted | 0 | (0) | (0) | (0) | powerdown |
+| Nets not driven in power-down, hold node excepted | 0 | 0 | 0 | 0 | powerdown |
 | vbg above its settled value after each core turn-on | at most 100 mV | 39.1 mV | 22.0 mV | 89.8 mV | cycle |
 | vref outside its levels across a refresh | at most 0.5 mV | 0.384 mV | 0.387 mV | 0.362 mV | cycle |
 | Net step of vref across a refresh | at most 0.3 mV | 0.016 mV | 0.053 mV | 0.019 mV | cycle |
