@@ -5,8 +5,7 @@
 * junction areas on every device: as=ad=W*0.34u, ps=pd=2*(W+0.34u)
 
 * bias stack on icore
-* icore runs through two diodes, so nbias stays at one Vgs for the mirrors and icore sits
-* about two Vgs up, where the start-up cell takes it as its release level.
+* icore runs through two diodes, so nbias stays at one Vgs for the mirrors.
 Xstack icore icore nbias vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xdiode nbias nbias vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -33,7 +32,7 @@ XRsp sp vss vss rppd w=2u l=360u b=0
 * times as wide and the sink keeps about 70 uA at typical. The sink's gm sets how fast the output
 * takes back a charge kick on the hold node.
 * The sink is short to keep its gate capacitance well below the Miller capacitor, and 16 um wide
-* so that dp sits within about 10 mV of dn at every corner.
+* so that dp sits within about 10 mV of dn at tt and fast.
 Xpull vbg pgate vdda vdda sg13_hv_pmos w=108u l=0.6u ng=1 as=36.72p ad=36.72p ps=216.7u pd=216.7u
 Xsink vbg dp vss vss sg13_hv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 

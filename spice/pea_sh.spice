@@ -4,8 +4,8 @@
 
 * noise filter, about 52 kohm
 * With the hold capacitor it makes a pole near 0.75 MHz, below the core loop's crossover, so a
-* sample freezes less than half of the core's wideband noise. The time constant of about 0.2 us
-* leaves five of them in the last microsecond of tracking, where the filter is always in.
+* sample freezes less of the core's wideband noise. The time constant of about 0.27 us leaves
+* nearly four of them in the last microsecond of tracking, where the filter is always in.
 XRfilter vin filtered vss rppd w=0.5u l=100u b=0
 
 * filter bypass, closed while the first wake charges the capacitor from empty
