@@ -26,14 +26,23 @@ run: rtl netlist
 test:
 	python3 -m pytest -q tests
 
-signoff: rtl netlist
-	@for config in signoff/*.toml; do \
+# every configuration in signoff/, the included limits files excepted
+SIGNOFF_ALL = for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: rtl netlist test signoff
+signoff: rtl netlist
+	@$(SIGNOFF_ALL)
+
+# The tests run beside signoff: their one simulation takes a core that signoff's runs leave.
+check: rtl netlist
+	@python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	( $(SIGNOFF_ALL) ); signed=$$?; \
+	wait $$tests; tested=$$?; \
+	echo "python3 -m pytest -q tests"; cat build/pytest.log; \
+	test $$signed -eq 0 && test $$tested -eq 0
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 

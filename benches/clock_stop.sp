@@ -25,7 +25,7 @@ Creq refresh_req 0 20f
 
 .control
 save v(vref) v(ready) v(xdut.samp_hv) v(xdut.core_on_hv) i(vdda)
-tran 20n 210u uic
+tran 20n 210u 0 0.25u uic
 meas tran wake_stop_current avg i(vdda) from=40u to=70u
 let stopped_wake_ua = -wake_stop_current * 1e6
 meas tran core_during_wake_stop min v(xdut.core_on_hv) from=40u to=70u

@@ -29,7 +29,7 @@ Creq refresh_req 0 20f
 
 .control
 save v(vref) v(xdut.vbg) v(xdut.samp_hv) v(xdut.core_on_hv) v(ready) i(vdda) i(vddd)
-tran 20n 532u uic
+tran 20n 532u 0 0.25u uic
 
 * sample instants: falling edges of the switch control
 meas tran t_first when v(xdut.samp_hv)=1.5 fall=1

@@ -22,7 +22,7 @@ Vreq refresh_req 0 0
 * refresh's sample instant, 500 us later, before that sample corrects it.
 .control
 save v(vref) v(xdut.samp_hv)
-tran 20n 516u uic
+tran 20n 516u 0 0.25u uic
 meas tran t_first when v(xdut.samp_hv)=1.5 fall=1
 meas tran t_refresh_close when v(xdut.samp_hv)=1.5 rise=2
 let t_start = t_first + 2u

@@ -15,7 +15,7 @@ Xamp vdda 0 amp_out tail dp dn icore iok vdda 0 amp_ok pea_amp
 Vinject vbg amp_out dc 0 ac 0
 Iinject 0 vbg dc 0 ac 0
 Xcore vbg 0 tail dp dn pea_core
-Xstart vdda 0 vbg vdda 0 icore dp pea_startup
+Xstart vdda 0 vbg vdda 0 dp pea_startup
 XWvbg vbg 0 cparasitic c=20f
 
 * hold path on vbg: switches closed and guard open while tracking, else open.

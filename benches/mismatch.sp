@@ -20,7 +20,7 @@ Vreq refresh_req 0 0
 
 .control
 save v(vref) v(xdut.samp_hv)
-tran 20n 18.8u uic
+tran 20n 18.8u 0 0.25u uic
 meas tran t_first when v(xdut.samp_hv)=1.5 fall=1
 let t_read = t_first + 3u
 meas tran vref_held find v(vref) at=t_read

@@ -39,8 +39,8 @@ Rdriven driven_reference 0 5Meg
 Cdriven driven_reference 0 1p
 Gdriven 0 driven_reference window_0 0 {probe_current}
 
-* The RTL needs the 20 ns maximum step.
-.tran 20n {probe_start+probe_windows*probe_period} uic
+* maximum step: half a clock period
+.tran 20n {probe_start+probe_windows*probe_period} 0 0.25u uic
 
 .control
 save v(por_n) v(ready) v(xdut.samp_hv) v(xdut.bias_ok) v(vddd) v(vdda) v(en)

@@ -20,8 +20,8 @@ Creq refresh_req 0 20f
 .include benches/sequencer.inc
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
 
-* The RTL needs the 20 ns maximum step through the whole ramp.
-.tran 20n {ramp+47u} uic
+* maximum step: half a clock period
+.tran 20n {ramp+47u} 0 0.25u uic
 
 * The value held when ready rises is compared with the value a requested refresh
 * holds once vdda is up, from a core whose bias has long settled.

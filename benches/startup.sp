@@ -28,7 +28,7 @@ Viok iok_out iok 0
 * core loop, hold path and buffer
 Xcore vbg 0 tail dp dn pea_core
 Xamp vdda 0 vbg tail dp dn icore iok on onb amp_ok pea_amp
-Xstart vdda 0 vbg on onb icore dp pea_startup
+Xstart vdda 0 vbg on onb dp pea_startup
 Xsh vbg vhold vref s sb g gb s sb vdda 0 pea_sh
 Xbuf vdda 0 vhold vref vref ibuf 0 vdda bufen bufenb pea_buf
 Rload vref 0 1Meg
@@ -41,19 +41,26 @@ save v(vbg) i(vibuf) i(vicore) i(viok)
 * bias on the vdda ramp, core off
 alterparam t_on=30u
 reset
-tran 5n 25u uic
+tran 5n 25u 0 20n uic
 let n = length(time) - 1
 let ibuf_end = i(vibuf)[n]
 let icore_end = i(vicore)[n]
 let iok_end = i(viok)[n]
-let outside = (abs(i(vibuf) / ibuf_end - 1) gt 0.01) + (abs(i(vicore) / icore_end - 1) gt 0.01)
-let t_last = vecmax(time * (outside gt 0))
+* the larger of the two relative errors, its last crossing of 1 % interpolated between steps
+* A failed meas keeps its old value, so each starts from a value that fails the check.
+let error_buf = abs(i(vibuf) / ibuf_end - 1)
+let error_core = abs(i(vicore) / icore_end - 1)
+let deviation = (error_buf + error_core + abs(error_buf - error_core)) / 2
+let t_last = 1
+meas tran t_last when deviation=0.01 cross=last
 let start_us = (t_last - 1.1u) * 1e6
 echo "start_us = $&start_us"
 
 * iok feeds the amplifier's bias detector, whose node sits high until the mirror
 * gates arrive, so its current settles with the detector, not with the reference.
-let t_iok = vecmax(time * (abs(i(viok) / iok_end - 1) gt 0.01))
+let error_iok = abs(i(viok) / iok_end - 1)
+let t_iok = 1
+meas tran t_iok when error_iok=0.01 cross=last
 let iok_settle_us = (t_iok - 1.1u) * 1e6
 echo "iok_settle_us = $&iok_settle_us"
 let bias_na = icore_end * 1e9
@@ -64,11 +71,12 @@ foreach tracking 1 0
   alterparam t_on=12u
   alterparam track=$tracking
   reset
-  tran 2n 24u uic
+  tran 2n 24u 0 20n uic
   let n = length(time) - 1
   let vbg_end = v(vbg)[n]
-  let outside = abs(v(vbg) - vbg_end) gt (0.01 * vbg_end)
-  let t_last = vecmax(time * outside)
+  let deviation = abs(v(vbg) / vbg_end - 1)
+  let t_last = 1
+  meas tran t_last when deviation=0.01 cross=last
   let start_us = (t_last - 12u) * 1e6
   echo "start_us = $&start_us"
 end

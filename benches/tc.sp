@@ -25,7 +25,7 @@ reset
 shell rm -f tc_points.txt
 foreach temperature -20 0 15 27 45 65 85
   option temp=$temperature
-  tran 10n 13.5u uic
+  tran 10n 13.5u 0 50n uic
   let held = 1e9
   meas tran held find v(vref) at=13.5u
   echo "$temperature $&held" >> tc_points.txt

@@ -29,7 +29,7 @@ alterparam t_en=8u
 alterparam t_open=48u
 alterparam vhold_start=0
 reset
-tran 10n 63u uic
+tran 10n 63u 0 50n uic
 meas tran vbg_settled find v(xdut.vbg) at=46.49u
 meas tran vref_final find v(vref) at=63u
 echo "vref_final_v = $&vref_final"
@@ -44,7 +44,7 @@ foreach start 0 1.3
     alterparam t_open=$&t_open_case
     alterparam vhold_start=$start
     reset
-    tran 10n 20u uic
+    tran 10n 20u 0 50n uic
     let deviation = abs(v(vref) - $final)
     let deviation_end = deviation[length(deviation) - 1]
     let t_out = 0
@@ -66,7 +66,7 @@ alterparam t_open=11u
 alterparam t_refresh=31u
 alterparam vhold_start=0
 reset
-tran 10n 37u uic
+tran 10n 37u 0 50n uic
 meas tran vbg_refresh find v(xdut.vbg) at=34.49u
 let sample_error_mv = abs(vbg_refresh - $settled) * 1e3
 echo "sample_error_mv = $&sample_error_mv"

@@ -1,7 +1,8 @@
 // d_cosim wrapper for the benches: one input vector and one output vector.
-// The RTL has no delays, so its time grid only orders events. A 10 ns grid keeps
-// ngspice's step rejections after a clock edge (a few ns at a 20 ns maximum step) within one
-// tick, where the co-simulation shim treats them as alignment, not as time running backwards.
+// The RTL has no delays, so its time grid only orders events. The shim reports time running
+// backwards when ngspice rejects a step that reaches more than one tick behind the RTL. The
+// benches put a breakpoint 16 ns before every clock edge, so a rejected step after an edge stays
+// within one 10 ns tick.
 `timescale 10ns / 10ns
 `default_nettype none
 

@@ -1,6 +1,6 @@
 * start-up of the bandgap loop
 
-.subckt pea_startup vdda vss vbg on onb icore dp
+.subckt pea_startup vdda vss vbg on onb dp
 
 * junction areas: as=ad=W*0.34u, ps=pd=2*(W+0.34u)
 
@@ -10,8 +10,8 @@
 * whatever the input pair's offset. Above that x sits near ground and the switch is off, and it
 * acts again if vbg falls. The load is 20 um long so that it draws about 1.5 uA, and only while
 * the core is on.
-* Keep icore off every device here. It is shared with the always-on bias, and a gate on it that
-* switches with the core kicks the buffer's bias at every refresh. The port stays for the top's wiring.
+* No device here is on the core's bias line icore. It is shared with the always-on bias, and a
+* gate on it that switches with the core kicks the buffer's bias at every refresh.
 Xsense x vbg vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xload x vss on vdda sg13_hv_pmos w=0.3u l=20u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 Xrelease dp x vbg vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

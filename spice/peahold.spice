@@ -18,7 +18,7 @@ Xls_bufen vddd vdda vss bufen bufenb bufen_hv bufenb_hv lsoff pea_ls
 * bandgap core loop
 Xcore vbg vss tail dp dn pea_core
 Xamp vdda vss vbg tail dp dn icore iok core_on_hv core_onb_hv amp_ok pea_amp
-Xstart vdda vss vbg core_on_hv core_onb_hv icore dp pea_startup
+Xstart vdda vss vbg core_on_hv core_onb_hv dp pea_startup
 
 * sample, hold and buffer
 Xsh vbg vhold vref samp_hv sampb_hv guard_hv guardb_hv boost_hv boostb_hv vdda vss pea_sh

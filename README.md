@@ -106,8 +106,8 @@ Commands
 
 `make` builds the RTL and runs the whole circuit at the typical corner (the cycle
 bench), printing its figures. `make check` is the test command: it runs the
-measurement code's tests and `signoff run` on each configuration in `signoff/`, then
-prints the open items of `signoff/pending`.
+measurement code's tests beside `signoff run` on each configuration in `signoff/`, prints
+the tests' log, and then the open items of `signoff/pending`.
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3
