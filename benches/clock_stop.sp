@@ -20,6 +20,7 @@ Vreq req_source 0 pwl(0 0 30.1u 0 30.11u {vddd} 31.5u {vddd} 31.51u 0 200.1u 0 2
 Rreq req_source refresh_req 1k
 Creq refresh_req 0 20f
 
+.param steps_from=0
 .include benches/sequencer.inc
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
 

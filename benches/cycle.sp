@@ -24,6 +24,8 @@ Rreq req_source refresh_req 1k
 Creq refresh_req 0 20f
 
 * sequencer and device under test
+* en, low until 12.1 us, holds the RTL in reset
+.param steps_from=12u
 .include benches/sequencer.inc
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
 

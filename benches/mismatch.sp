@@ -15,6 +15,8 @@ Ren en_source en 1k
 Cen en 0 20f
 Vreq refresh_req 0 0
 
+* en, low until 12.1 us, holds the RTL in reset
+.param steps_from=12u
 .include benches/sequencer.inc
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
 

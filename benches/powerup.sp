@@ -17,6 +17,8 @@ Vreq req_source 0 pwl(0 0 {ramp+39.1u} 0 {ramp+39.11u} {vddd} {ramp+41u} {vddd} 
 Rreq req_source refresh_req 1k
 Creq refresh_req 0 20f
 
+* pea_por holds the RTL in reset until vdda is well past half its level
+.param steps_from={0.5u*floor(ramp/1u)}
 .include benches/sequencer.inc
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
 

@@ -1,12 +1,13 @@
 * The sequencer RTL between the IP's pins and the analog top. The deck gives the
 * clock's control voltage (0 V runs it, 1 V stops it), the pins en and refresh_req,
-* and the model line for the compiled RTL (its path must stay in the deck).
+* steps_from (below), and the model line for the compiled RTL (its path must stay in the deck).
 
 * clock, a digital source with rising edges at multiples of 0.5 us
 * The RTL cannot step back. A sawtooth puts an analog breakpoint 16 ns before every clock edge,
 * so a step that ngspice rejects after the RTL has run an edge never reaches back more than
-* one 10 ns RTL tick, whatever the deck's maximum step.
-Vsteps step_marks 0 pwl(0 0 235n 0 485n 1) r=235n
+* one 10 ns RTL tick, whatever the deck's maximum step. The breakpoints start at steps_from,
+* a multiple of 0.5 us before which the RTL's outputs cannot change.
+Vsteps step_marks 0 pwl(0 0 235n 0 485n 1) r=235n td={steps_from}
 Rsteps step_marks 0 1Meg
 Aclock clock_control clk clock_source
 .model clock_source d_osc(cntl_array=[-1 0 0.5 1] freq_array=[2e6 2e6 1 1] duty_cycle=0.5

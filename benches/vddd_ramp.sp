@@ -13,6 +13,7 @@ Ren vddd en 1k
 Cen en 0 20f
 Vreq refresh_req 0 0
 
+.param steps_from=0
 .include benches/sequencer.inc
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
 

@@ -189,7 +189,8 @@ Run time of the resized core
    changed the outputs, reaching up to 90 ns behind the RTL's 10 ns tick. Fix: a sawtooth
    source in benches/sequencer.inc puts a breakpoint 16 ns before every clock edge, so no
    rejected step reaches back past one tick, and the RTL benches take a 0.25 us maximum
-   step. Single runs at tt of the cycle, droop, mismatch (one seed), powerup (1 us ramp) and
+   step. The breakpoints start where the RTL leaves reset (12 us, just before en rises, and
+   half the vdda ramp in the powerup bench), since they cost about three steps each. Single runs at tt of the cycle, droop, mismatch (one seed), powerup (1 us ramp) and
    powerdown decks with both changes had no reversal. Against the 20 ns runs of the CI run at
    8b8ac8c, the turn-on overshoot moved by at most 0.5 mV, every other voltage figure by at
    most 3 uV and the average current by 0.01 nA, and the cycle bench took 15 929 steps against 32 646. The benches without the RTL take a
