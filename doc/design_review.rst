@@ -92,7 +92,7 @@ commit 9b12f3a, and for vddd_ramp, clock_stop and the fast corner at 3.0 V from
      - The clock is a digital source. The timed refresh comes first, so runs end near
        0.52 ms. A 50 us slice is timed first.
      - cycle run time (README)
-     - fixed. 50 us slice 17 s, whole cycle run 1 min 42 s at tt on one thread (f63df24).
+     - fixed. 50 us slice 17 s, whole cycle run 1 min 42 s at tt on one thread (f63df24). With the 676-unit core a cycle run took 383 to 406 s a corner with every core busy, and the whole CI 23 min 18 s (ab4c4a2).
    * - R10
      - The clock stops with en high. In HOLD the held value droops without limit and
        ready stays high. In WAKE the core stays on.

@@ -33,37 +33,34 @@ d_cosim.
 Results
 -------
 
-Every figure below comes from `signoff run signoff/peahold.toml` at commit 8b8ac8c, run by
+Every figure below comes from `signoff run signoff/peahold.toml` at commit ab4c4a2, run by
 `.ci/run` on a clean clone, on the schematics with junction areas and estimated wire
 loads (transistors, no extracted layout yet), at the locked corners: tt (tt, 3.3 V,
-27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The verdict of
-that run had not ended when this was written. The figures in parentheses, for the 1 ms
-ramp, come from `signoff sim` runs of the powerup bench with `--at ramp=1m` on the
-circuit before the core's resize, and the CI run's own values for them are in its
-report.
+27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). Its verdict was
+SIGNOFF OPEN: every item that failed stands on `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Held output after each of three samples | 1.05 to 1.30 V | 1.161 V | 1.165 V | 1.156 V | cycle |
 | Average current, load included | at most 6 uA | 3.52 uA | (2.84 uA) | (4.52 uA) | cycle |
-| Box TC, -20 to 85 C | at most 60 ppm/C | 10.5 | 28.0 | 5.2 | tc |
+| Box TC, -20 to 85 C | at most 60 ppm/C | 10.4 | 28.0 | 5.2 | tc |
 | Mismatch sigma, 30 seeds at 27 C | at most 10 mV | 3.84 mV | | | mismatch |
-| Wake-up, enable to within 1.2 mV | at most 5 us | 2.86 us | 3.53 us | 3.39 us | wakeup |
-| Droop over 500 us at 85 C | at most 2 mV | 0.007 mV | 0.026 mV | 0.016 mV | droop |
+| Wake-up, enable to within 1.2 mV | at most 5 us | 2.88 us | 3.57 us | 3.40 us | wakeup |
+| Droop over 500 us at 85 C | at most 2 mV | 0.006 mV | 0.025 mV | 0.017 mV | droop |
 | Supply rejection at 10 kHz, holding | at least 40 dB | 55.4 dB | 55.2 dB | 55.5 dB | psrr |
 | Core loop phase margin, worst case | at least 45 deg | 57.2 | 60.4 | 53.6 | loop |
 | Buffer phase margin, worst mode | at least 45 deg | 65.1 | 68.6 | 59.4 | loop |
-| Start-up to 1 %, worst block | at most 2.5 us | 1.17 us | 1.56 us | 1.15 us | startup |
-| Core error at every switch opening | at most 0.1 mV | 0.002 mV | 0.004 mV | 0.007 mV | wakeup |
-| First sample after a 1 us vdda ramp with en high | at most 1.2 mV | 0.010 mV | 0.048 mV | 0.014 mV | powerup |
-| First sample after a 1 ms vdda ramp with en high | at most 1.2 mV | (0.30 mV) | (0.03 mV) | (0.52 mV) | powerup |
+| Start-up to 1 %, worst block | at most 2.5 us | 1.18 us | 1.57 us | 1.17 us | startup |
+| Core error at every switch opening | at most 0.1 mV | 0.003 mV | 0.009 mV | 0.008 mV | wakeup |
+| First sample after a 1 us vdda ramp with en high | at most 1.2 mV | 0.007 mV | 0.044 mV | 0.017 mV | powerup |
+| First sample after a 1 ms vdda ramp with en high | at most 1.2 mV | 0.155 mV | 0.168 mV | 0.156 mV | powerup |
 | Nets not driven in power-down, hold node excepted | 0 | 0 | 0 | 0 | powerdown |
-| vbg above its settled value after each core turn-on | at most 100 mV | 39.1 mV | 22.0 mV | 89.8 mV | cycle |
-| vref outside its levels across a refresh | at most 0.5 mV | 0.384 mV | 0.387 mV | 0.362 mV | cycle |
-| Net step of vref across a refresh | at most 0.3 mV | 0.016 mV | 0.053 mV | 0.019 mV | cycle |
+| vbg above its settled value after each core turn-on | at most 100 mV | 39.1 mV | 21.9 mV | 89.7 mV | cycle |
+| vref outside its levels across a refresh | at most 0.5 mV | 0.383 mV | 0.382 mV | 0.364 mV | cycle |
+| Net step of vref across a refresh | at most 0.3 mV | 0.013 mV | 0.048 mV | 0.023 mV | cycle |
 | Noise on the hold node before an opening | at most 0.4 mV | 0.79 mV, missed | 0.60 mV, missed | 1.04 mV, missed | noise |
 | Model against transistors | at most 2 mV | not built | | | model |
-| Stretch: box TC at tt | at most 30 ppm/C | 10.5 | | | tc |
+| Stretch: box TC at tt | at most 30 ppm/C | 10.4 | | | tc |
 | Stretch: mismatch sigma | at most 5 mV | 3.84 mV | | | mismatch |
 
 The average current is judged at tt only, and the slow and fast values in parentheses
@@ -118,13 +115,15 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 Run times
 ---------
 
-The cycle bench simulates 532 us of the whole circuit with the sequencer's RTL. With the
-resized core (676 npn units) one cycle run took 9 to 10 min on one thread with other
-simulations on the remaining cores, and a mismatch or tc sample about six times as long
-as with the 16/128 core. At commit 8b8ac8c, `.ci/run` on a fresh clone had run for more
-than 45 min on 8 cores and was not finished. Its test command spent 12 min 14 s in the
-pytest tests, most of it in the power-down bench's own test, and two other runs shared
-the machine for part of that time. CI no longer fits in 30 minutes.
+`.ci/run` on a clean clone took 23 min 18 s on 8 cores at commit ab4c4a2, 179 min of
+processor time. `signoff run signoff/peahold.toml` took 1392 s of it, and the tests
+(341 s, most of it the power-down bench's own test) ran beside it. With 676 npn units
+every time step of the whole circuit is costly, so each bench's single runs took, with
+every core busy: cycle 383 to 406 s, tc 427 to 439 s, wakeup 377 to 448 s, droop 269 to
+293 s, powerdown 257 to 293 s, powerup 156 to 190 s for the 1 us ramp and 313 to 338 s
+for the 1 ms ramp, and a mismatch seed 93 to 112 s. The benches that run the RTL take a
+0.25 us maximum step, with a breakpoint 16 ns before every clock edge so that ngspice never
+steps back past the RTL's time (doc/failures.rst, run time of the resized core).
 
 Documents
 ---------
