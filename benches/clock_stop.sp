@@ -20,13 +20,15 @@ Vreq req_source 0 pwl(0 0 30.1u 0 30.11u {vddd} 31.5u {vddd} 31.51u 0 200.1u 0 2
 Rreq req_source refresh_req 1k
 Creq refresh_req 0 20f
 
+* 20 ns maximum step: once the clock has stopped and restarted, its edges no longer
+* follow the breakpoints of the sequencer include
 .param steps_from=0
 .include benches/sequencer.inc
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
 
 .control
 save v(vref) v(ready) v(xdut.samp_hv) v(xdut.core_on_hv) i(vdda)
-tran 20n 210u 0 0.25u uic
+tran 20n 210u uic
 meas tran wake_stop_current avg i(vdda) from=40u to=70u
 let stopped_wake_ua = -wake_stop_current * 1e6
 meas tran core_during_wake_stop min v(xdut.core_on_hv) from=40u to=70u

@@ -13,6 +13,7 @@ Ren vddd en 1k
 Cen en 0 20f
 Vreq refresh_req 0 0
 
+* 20 ns maximum step: the RTL runs while vddd ramps
 .param steps_from=0
 .include benches/sequencer.inc
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
@@ -21,7 +22,7 @@ Vreq refresh_req 0 0
 * first sample must come from a normal first wake.
 .control
 save v(vref) v(ready) v(por_n) v(xdut.samp_hv) v(xdut.core_on_hv) v(xdut.bufen_hv) v(xdut.boost_hv)
-tran 20n 34u 0 0.25u uic
+tran 20n 34u uic
 meas tran t_release when v(por_n)=0.5 rise=1
 meas tran t_ready when v(ready)=0.5 rise=1
 meas tran samp_early max v(xdut.samp_hv) from=0 to=t_release
