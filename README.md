@@ -121,7 +121,7 @@ processor time. `signoff run signoff/peahold.toml` took 1392 s of it, and the te
 every time step of the whole circuit is costly, so each bench's single runs took, with
 every core busy: cycle 383 to 406 s, tc 427 to 439 s, wakeup 377 to 448 s, droop 269 to
 293 s, powerdown 257 to 293 s, powerup 156 to 190 s for the 1 us ramp and 313 to 338 s
-for the 1 ms ramp, and a mismatch seed 93 to 112 s. The benches that run the RTL take a
+for the 1 ms ramp, and a mismatch seed 93 to 112 s. The benches that run the RTL for a row take a
 0.25 us maximum step, with a breakpoint 16 ns before every clock edge so that ngspice never
 steps back past the RTL's time (doc/failures.rst, run time of the resized core).
 
