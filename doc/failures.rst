@@ -201,7 +201,7 @@ Run time of the resized core
    (tc, wakeup) maximum step: tc's held values moved by at most 6 uV and the wake-up time
    by 24 ns (2.882 against 2.859 us). The start-up figure is now the last 1 % crossing
    interpolated between steps, not the last step outside. CI then took 23 min 18 s
-   (ab4c4a2).
+   (ab4c4a2), with no reversal in any run at any corner.
 
 Wake-up reference read inside the boost-end kick
    The wakeup bench first read its settled core 10 ns before the reference sample, which
