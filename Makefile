@@ -23,8 +23,10 @@ build/peahold_seq.vvp: $(RTL)
 run: rtl netlist
 	signoff sim $(CONFIG) cycle --corner tt
 
+TESTS = python3 -m pytest -q tests
+
 test:
-	python3 -m pytest -q tests
+	$(TESTS)
 
 # every configuration in signoff/, the included limits files excepted
 SIGNOFF_ALL = for config in signoff/*.toml; do \
@@ -38,10 +40,10 @@ signoff: rtl netlist
 
 # The tests run beside signoff: their one simulation takes a core that signoff's runs leave.
 check: rtl netlist
-	@python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	@$(TESTS) > build/pytest.log 2>&1 & tests=$$!; \
 	( $(SIGNOFF_ALL) ); signed=$$?; \
 	wait $$tests; tested=$$?; \
-	echo "python3 -m pytest -q tests"; cat build/pytest.log; \
+	echo "$(TESTS)"; cat build/pytest.log; \
 	test $$signed -eq 0 && test $$tested -eq 0
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
