@@ -183,25 +183,25 @@ Time reversal in the RTL
 
 Run time of the resized core
    With 676 npn units every time step costs several times as much, and the 20 ns maximum
-   step alone forced 26000 steps on each 500 us bench. CI took 53 min. A longer maximum
-   step brought the time reversal back, which signoff counts as a failed run: at tt,
-   0.1 us gave two reversals in the cycle bench and 0.25 us five, each just after a clock
-   edge that changed the outputs, reaching up to 90 ns behind the RTL's 10 ns tick. Fix: a
-   sawtooth source in benches/sequencer.inc puts a breakpoint 16 ns before every clock
-   edge, so no rejected step reaches back past one tick, and the RTL benches that rows use
-   (cycle, droop, mismatch, powerup, powerdown) take a 0.25 us maximum step. clock_stop,
-   whose clock restarts off the breakpoints' phase, and vddd_ramp keep 20 ns. The
-   breakpoints start where the RTL can leave reset (12 us, just before en rises, and half
-   the vdda ramp in the powerup bench), since each costs about three steps. Single runs at
-   tt of the cycle, droop, mismatch (one seed), powerup (1 us ramp) and powerdown decks
-   with the breakpoints and the longer step had no reversal. Against the 20 ns runs of the
-   CI run at 8b8ac8c, the turn-on overshoot moved by at most 0.5 mV, every other voltage
-   figure by at most 3 uV and the average current by 0.01 nA, and the cycle bench took
-   15929 steps against 32646. The benches without the RTL take a 20 ns (startup) and 50 ns
-   (tc, wakeup) maximum step: tc's held values moved by at most 6 uV and the wake-up time
-   by 24 ns (2.882 against 2.859 us). The start-up figure is now the last 1 % crossing
-   interpolated between steps, not the last step outside. CI then took 23 min 18 s
-   (ab4c4a2), with no reversal in any run at any corner.
+   step alone forced 26000 steps on each 500 us bench. CI at ac0c755 took 53 min. A longer
+   maximum step brought the time reversal back, which signoff counts as a failed run: at
+   tt, 0.1 us gave two reversals in the cycle bench and 0.25 us five, each just after a
+   clock edge that changed the outputs, reaching up to 90 ns behind the RTL's 10 ns tick.
+   Fix: a sawtooth source in benches/sequencer.inc puts a breakpoint 16 ns before every
+   clock edge, so no rejected step reaches back past one tick, and the RTL benches that
+   rows use (cycle, droop, mismatch, powerup, powerdown) take a 0.25 us maximum step.
+   clock_stop, whose clock restarts off the breakpoints' phase, and vddd_ramp keep 20 ns.
+   The breakpoints start where the RTL can leave reset (12 us, just before en rises, and
+   half the vdda ramp in the powerup bench), since each costs about three steps. Single
+   runs at tt of the cycle, droop, mismatch (one seed), powerup (1 us ramp) and powerdown
+   decks with the breakpoints and the longer step had no reversal. Against the 20 ns runs
+   of the CI run at 8b8ac8c, the turn-on overshoot moved by at most 0.5 mV, every other
+   voltage figure by at most 3 uV and the average current by 0.01 nA, and the cycle bench
+   took 15929 steps against 32646. The benches without the RTL take a 20 ns (startup) and
+   50 ns (tc, wakeup) maximum step: tc's held values moved by at most 6 uV and the wake-up
+   time by 24 ns (2.882 against 2.859 us). The start-up figure is now the last 1 %
+   crossing interpolated between steps, not the last step outside. CI then took 23 min 18
+   s (ab4c4a2), with no reversal in any run at any corner.
 
 Wake-up reference read inside the boost-end kick
    The wakeup bench first read its settled core 10 ns before the reference sample, which

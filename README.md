@@ -75,13 +75,15 @@ with en just before and just after a clock edge. The noise figure is an estimate
 noise analysis.
 
 The core was resized for mismatch from a table of each block's share
-(`doc/mismatch.rst`): the npn array went from 16 and 128 to 64 and 512 units at half
-the current density, the input pair doubled its area and its load was degenerated with
-rppd. Mismatch fell from 8.9 to 3.84 mV, which meets the 5 mV stretch goal. The npn array's PTAT error also spreads each part's
-TC. Over 30 seeds at tt the box TC runs from 4.2 to 27.9 ppm/C (mean 10.1), against 6.3
-to 45.5 ppm/C over 16 seeds before the resize. The held value still carries about
-0.8 mV rms of sampled noise at tt, most of it from the always-on bias through the core
-amplifier's bias leg, against 0.4 mV wanted, and three attempts to filter it are in
+(`doc/mismatch.rst`): the npn array went from 16 and 128 to 64 and 512 units at half the
+current density, the input pair doubled its area and its load was degenerated with rppd.
+Mismatch fell from 8.9 mV (signoff run at 9b12f3a) to 3.84 mV (the run above), which
+meets the 5 mV stretch goal. The npn array's PTAT error also spreads each part's TC.
+Over 30 seeds at tt the box TC ran from 4.2 to 27.9 ppm/C (mean 10.1) in `signoff sim
+... tc --samples 30` at 31be0b4, against 6.3 to 45.5 ppm/C over 16 seeds on the 16/128
+core in the review of the first landing. The held value still carries about 0.8 mV rms
+of sampled noise at tt, most of it from the always-on bias through the core amplifier's
+bias leg, against 0.4 mV wanted, and three attempts to filter it are in
 `runs/hold_noise_attempts.txt`. That row stands on `signoff/pending`.
 
 Ports
