@@ -17,8 +17,9 @@ Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boost
 Rload vref 0 1Meg
 Cload vref 0 5p
 
+* saved vectors, as a card: reset drops a save command
+.save v(vref) v(vdda)
 .control
-save v(vref) v(vdda)
 alterparam t_en=8u
 alterparam t_open=11u
 reset

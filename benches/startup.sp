@@ -35,8 +35,9 @@ Rload vref 0 1Meg
 Cload vref 0 5p
 XWvbg vbg 0 cparasitic c=20f
 
+* saved vectors, as a card: reset drops a save command
+.save v(vbg) i(vibuf) i(vicore) i(viok)
 .control
-save v(vbg) i(vibuf) i(vicore) i(viok)
 
 * bias on the vdda ramp, core off
 alterparam t_on=30u

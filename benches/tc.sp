@@ -17,8 +17,9 @@ Cload vref 0 5p
 * At each temperature the circuit powers up from zero, the first wake is replayed,
 * and the output is read 2.5 us after the switches open. tc_box.py takes the points from tc_points.txt. A measure that
 * fails leaves the 1e9 marker, which tc_box.py refuses.
+* saved vectors, as a card: reset drops a save command
+.save v(vref)
 .control
-save v(vref)
 alterparam t_en=8u
 alterparam t_open=11u
 reset

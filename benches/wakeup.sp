@@ -21,8 +21,9 @@ Cload vref 0 5p
 * ends, ahead of the kick that the end of the boost leaves on the hold node. en just
 * before a clock edge gives 3.0 us of tracking, en just after one gives 3.5 us. Each
 * wake prints the core's error at the switch opening as well.
+* saved vectors, as a card: reset drops a save command
+.save v(vref) v(xdut.vbg)
 .control
-save v(vref) v(xdut.vbg)
 
 * reference: core left on until settled
 alterparam t_en=8u
