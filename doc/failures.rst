@@ -204,11 +204,11 @@ Run time of the resized core
    s (ab4c4a2), with no reversal in any run at any corner.
 
 Saved vectors dropped by reset
-   The psrr, startup, tc and wakeup benches gave their save command in the control
-   section and then ran reset, which drops it, so every run kept all 1733 vectors: a tc
-   run held 529 MB and a wakeup run wrote 1.45 GB of waveforms. The saves are now .save
-   cards, which reset keeps. A tc run at tt then held 40 MB, with the same seven held
-   values, and psrr and startup printed the same figures at tt.
+   The psrr, startup, tc and wakeup benches gave their save command in the control section
+   and then ran reset, which drops it, so every run kept all 1733 vectors: a tc run held
+   529 MB, and a wakeup run's waveforms came to 1.45 GB written out. The saves are now
+   .save cards, which reset keeps. A tc run at tt then held 40 MB, with the same seven
+   held values, and psrr and startup printed the same figures at tt.
 
 Wake-up reference read inside the boost-end kick
    The wakeup bench first read its settled core 10 ns before the reference sample, which
