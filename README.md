@@ -126,6 +126,10 @@ every core busy: cycle 383 to 406 s, tc 427 to 439 s, wakeup 377 to 448 s, droop
 for the 1 ms ramp, and a mismatch seed 93 to 112 s. The benches that run the RTL for a row take a
 0.25 us maximum step, with a breakpoint 16 ns before every clock edge so that ngspice never
 steps back past the RTL's time (doc/failures.rst, run time of the resized core).
+Two later runs of `.ci/run` on clean clones took 23 min 47 s (63a7443) and 26 min 59 s
+(17502ea, 207 min of processor time). In the last one, the benches that no commit since
+ab4c4a2 had changed (droop, powerdown, loop) also took 5 to 20 % longer a run, so the
+machine's load moves the total by a few minutes.
 
 Documents
 ---------
