@@ -4,7 +4,9 @@ CONFIG := signoff/peahold.toml
 IVERILOG ?= iverilog
 RTL := rtl/peahold_seq_cosim.sv rtl/peahold_seq.sv
 
-.PHONY: all rtl netlist run check test signoff clean
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: all rtl netlist layout pex layout-png run check test signoff clean
 
 all: run
 
@@ -19,6 +21,25 @@ build/peahold_seq.vvp: $(RTL)
 	mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $(RTL)
 
+# the drawn core
+layout: build/gds/pea_core.gds
+
+build/gds/pea_core.gds: layout/pea_core.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/pea_core.py
+
+# signoff's extraction of the core, with self-heating off on the npn units
+pex: build/pex/pea_core.spice
+
+build/pex/pea_core.spice: build/gds/pea_core.gds spice/pea_core.spice scripts/no_self_heating.py
+	mkdir -p build/pex
+	signoff extract signoff/pea_core.toml pea_core -D own_extraction=
+	python3 scripts/no_self_heating.py build/extracted/pea_core.spice $@
+
+# the layout plot in the docs
+layout-png: layout
+	$(KLAYOUT) -r layout/plot.py
+
 # whole circuit at the typical corner
 run: rtl netlist
 	signoff sim $(CONFIG) cycle --corner tt
@@ -28,18 +49,24 @@ TESTS = python3 -m pytest -q tests
 test:
 	$(TESTS)
 
-# every configuration in signoff/, the included limits files excepted
-SIGNOFF_ALL = for config in signoff/*.toml; do \
+# every configuration in signoff/, the included limits files excepted, all at once so
+# that the short core configuration fills the cores that the whole circuit's last runs leave
+SIGNOFF_ALL = status=0; runs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & runs="$$runs $$!:$$config"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "signoff run $${run\#*:}"; cat build/$$(basename $${run\#*:} .toml).signoff.log; \
+	done; \
+	test $$status -eq 0
 
-signoff: rtl netlist
+signoff: rtl netlist pex
 	@$(SIGNOFF_ALL)
 
 # The tests run beside signoff: their one simulation takes a core that signoff's runs leave.
-check: rtl netlist
+check: rtl netlist pex
 	@$(TESTS) > build/pytest.log 2>&1 & tests=$$!; \
 	( $(SIGNOFF_ALL) ); signed=$$?; \
 	wait $$tests; tested=$$?; \

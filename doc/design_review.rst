@@ -228,14 +228,23 @@ each row and in ``doc/mismatch.rst``.
      - serious
      - A 1.73 pF capacitor on a (Xbal in pea_core) balances the two nodes. V1 is repaired
        on the resized netlist.
-     - row turn_on_overshoot; core_settled and wakeup on the extracted core come with the drawn core
-     - fixed on the schematic (V1 row). The extracted core comes with the drawn core.
+     - row turn_on_overshoot, core_settled and wakeup, on the extracted core
+     - fixed on the extracted core. The drawn array adds about 0.35 pF more wiring on c than
+       on a, and the capacitor grew to 40 um a side (2.4 pF). The overshoot at fast is
+       89.8 mV on the extracted core against 93.7 mV with the schematic's 34 um
+       (``signoff sim ... cycle --corner fast``).
    * - W2
      - The extracted netlist gives every npn unit the kit's default self-heating.
      - serious
-     - Sign off on the project's own extraction with selft=0 if the extracted runs stall.
-     - every extracted run
-     - open, with the drawn core.
+     - Sign off on the project's own extraction, signoff's netlist with selft=0 added by
+       ``scripts/no_self_heating.py``. A unit carries at most 0.2 uA, so it warms by under
+       2 mK.
+     - every extracted run; core_tc at tt with self-heating
+     - fixed. With self-heating on, no run stalled: 30 mismatch seeds on the schematic gave
+       3.84 mV, as with selft=0. On signoff's own netlist at tt, core_tc gave the same
+       10.428 ppm/C as the project's in 180 s against 151 s, and wakeup 2.913 us against
+       2.914 us in 595 s against 512 s. The project's extraction is signed off because the
+       thermal nodes cost about a sixth more run time, which CI does not have.
    * - W3
      - The V2 window overlapped the requested refresh, and the peak-to-peak counted the
        legitimate level correction.

@@ -160,6 +160,45 @@ Bias line kicked at every refresh
    discharging at turn-off remains (vp moves 0.8 mV), and about 0.3 mV of the glitch
    comes from the hold node tracking out the last sample's pedestal.
 
+Turn-on overshoot on the extracted core
+   The drawn array puts about 0.35 pF more wiring on c than on a (0.83 against 0.48 pF
+   in the extraction), on top of the junctions that the balance capacitor was sized for.
+   The turn-on overshoot at the fast corner rose from 89.7 mV on the schematic to 93.7 mV
+   (``signoff sim ... cycle --corner fast`` on the first extraction). The balance
+   capacitor grew from 34 to 40 um a side, which brought it back to 89.8 mV, against
+   91.8 mV with 37 um.
+
+Layout
+------
+
+Coupling between the a and c tracks
+   The first array ran an a track and a c track 0.25 um apart in every column, and the
+   extraction gave 0.94 pF between a and c. The c tracks now lie on the units' straps and
+   the a tracks 3.6 um away, in the eight columns that hold Q1 units only. The whole core
+   now extracts 59 fF between a and c.
+
+Strap jog beside the emitter
+   A Q1 unit's Metal2 jog from its strap to the a track ran 0.23 um above the emitter
+   pad, and both are wider than 0.195 um over more than 1 um, so M2.e asks 0.24 um. The
+   jog was raised by 0.05 um.
+
+Substrate ring across the dummy row
+   When the c bus moved, the substrate ring was drawn through the bottom row of dummies
+   and DRC reported contact-bar spacing errors (CntB.b2, CntB.h1) in every unit of that
+   row. The ring and both buses now lie outside the dummy ring.
+
+Input pair wells and ties
+   The well enclosed the ntap1 columns by 0.5 um, where NW.e1 asks 0.62 um inside
+   ThickGateOx, and PCell fingers 0.6 um apart left their pSD 0.24 um apart (pSD.b asks
+   0.31 um). The well and ThickGateOx are now 0.7 um round the ties, and the fingers 0.7 um
+   apart. The four ptap1 pieces of the pair's ring left Metal1 notches at the corners
+   (M1.b), so the ring is closed in Metal1.
+
+Balance capacitor's top-plate tab
+   The cmim PCell's TopMetal1 overlaps the MIM by only 0.01 um, so a tab joined straight
+   onto it failed MIM.e and TM1.b at its inner corners. TopMetal1 is widened to 1 um past
+   the MIM along that side before the tab joins it.
+
 Simulation
 ----------
 

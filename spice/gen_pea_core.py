@@ -21,8 +21,9 @@ DIVIDER_L = "117u"
 RA_UNITS = 1
 RB_UNITS = 9
 
-# turn-on balance on a: the junctions of the 448 units that c carries beyond a, about 3.9 fF each
-BALANCE_W = "34u"
+# turn-on balance on a: the junctions of the 448 units that c carries beyond a, about 3.9 fF
+# each, and the drawn array's wiring, about 0.35 pF more on c than on a
+BALANCE_W = "40u"
 
 # input pair: fingers of one device, each its own instance
 PAIR_FINGERS = 4
@@ -131,16 +132,10 @@ def netlist():
         *input_pair(),
         "",
         "* turn-on balance",
-        "* c carries about 1.75 pF more junction than a, so at turn-on a would lead b by about 0.1 V and",
-        "* steer the pair hard toward a high vbg. This capacitor on a matches the difference.",
+        "* c carries about 1.75 pF more junction than a, and about 0.35 pF more wiring in the drawn array,",
+        "* so at turn-on a would lead b by about 0.1 V and steer the pair hard toward a high vbg.",
+        "* This capacitor on a matches the difference.",
         f"Xbal a vss cap_cmim w={BALANCE_W} l={BALANCE_W}",
-        "",
-        "* wire loads, a and c across the array",
-        "Xwa a vss cparasitic c=40f",
-        "Xwb b vss cparasitic c=10f",
-        "Xwc c vss cparasitic c=40f",
-        "Xwt top vss cparasitic c=10f",
-        "Xwv vbg vss cparasitic c=10f",
         "",
         ".ends pea_core",
     ]

@@ -76,10 +76,12 @@ def project_copy(tmp_path):
     copy = tmp_path / "project"
     for folder in ["spice", "benches", "signoff"]:
         shutil.copytree(ROOT / folder, copy / folder)
-    model = ROOT / "build" / "peahold_seq.vvp"
-    assert model.exists(), "build/peahold_seq.vvp is missing: run make rtl"
     (copy / "build").mkdir()
-    shutil.copy(model, copy / "build")
+    for built, rule in (("peahold_seq.vvp", "rtl"), ("gds/pea_core.gds", "layout"), ("pex/pea_core.spice", "pex")):
+        source = ROOT / "build" / built
+        assert source.exists(), f"build/{built} is missing: run make {rule}"
+        (copy / "build" / built).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, copy / "build" / built)
     return copy
 
 
