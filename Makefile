@@ -12,10 +12,9 @@ all: run
 
 rtl: build/peahold_seq.vvp
 
-# the core's netlist and the power-down probe list are typed out again on every build
+# the core's netlist is typed out again on every build
 netlist:
 	python3 spice/gen_pea_core.py spice/pea_core.spice
-	python3 benches/powerdown_probes.py benches/powerdown_probes.inc
 
 build/peahold_seq.vvp: $(RTL)
 	mkdir -p build
@@ -28,8 +27,12 @@ build/gds/pea_core.gds: layout/pea_core.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r layout/pea_core.py
 
-# signoff's extraction of the core, with self-heating off on the npn units
-pex: build/pex/pea_core.spice
+# signoff's extraction of the core, with self-heating off on the npn units, and the
+# power-down bench's probes on the nets of the extracted core
+pex: build/pex/pea_core.spice build/powerdown_probes.inc
+
+build/powerdown_probes.inc: build/pex/pea_core.spice benches/powerdown_probes.py $(wildcard spice/*.spice)
+	python3 benches/powerdown_probes.py --extracted pea_core=build/pex/pea_core.spice $@
 
 build/pex/pea_core.spice: build/gds/pea_core.gds spice/pea_core.spice scripts/no_self_heating.py
 	mkdir -p build/pex

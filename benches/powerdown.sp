@@ -28,7 +28,7 @@ Vreq refresh_req 0 0
 * net at a diode drop outside the rails, where ngspice's gmin would otherwise take it to volts.
 .param probe_current=1n probe_start={t_off+50u} probe_step=35u probe_edge=0.1u
 .param probe_period={2*probe_step+1u}
-.include benches/powerdown_probes.inc
+.include build/powerdown_probes.inc
 
 * reference nets on the first window
 * A floating 1 pF net must be found and a 5 Mohm one must not, or the windows prove nothing.

@@ -297,7 +297,57 @@ the crossings of the supply range with the process corners, at commit f63df24.
      - 68.1 / 68.2 deg
      - not run
 
-Passives against transistors (for example ss devices with bcs resistors and capacitors)
-were not run, because the locked corners tie them together and ``signoff sim`` offers no
-such corner. The blocks' own first cuts were checked at these crossings with separate
-decks before they were joined.
+Passives against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked corners tie the resistors, capacitors and npn to the transistor corner, so
+``crossings/peahold_crossings.toml``, a configuration outside ``signoff/`` that CI does
+not run, holds corners that cross them. The short benches and tc were run there once
+with ``signoff sim`` on the drawn and extracted core at 5e20612. The tc figure in
+brackets is the same run on the schematic core at aa0e8e8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing (MOS, res and cap, npn, vdda, temperature)
+     - start-up
+     - core / buffer phase margin
+     - supply rejection
+     - box TC
+   * - ff, wcs, bcs, 3.6 V, 85 C
+     - 1.20 us
+     - 57.5 / 66.0 deg
+     - 56.2 dB
+     - 19.9 ppm/C (20.0)
+   * - ff, wcs, bcs, 3.0 V, 85 C
+     - 1.29 us
+     - 58.7 / 66.4 deg
+     - 55.2 dB
+     - 19.4 ppm/C (19.3)
+   * - ss, bcs, wcs, 3.0 V, -20 C
+     - 1.30 us
+     - 55.6 / 63.7 deg
+     - 54.5 dB
+     - 45.6 ppm/C (45.6)
+   * - ss, bcs, wcs, 3.0 V, 85 C
+     - 1.18 us
+     - 55.6 / 60.8 deg
+     - 54.2 dB
+     - 45.6 ppm/C (45.6)
+   * - ff, bcs, wcs, 3.6 V, 85 C
+     - 1.18 us
+     - 52.7 / 59.4 deg
+     - 55.5 dB
+     - 44.7 ppm/C (44.7)
+   * - ss, wcs, bcs, 3.0 V, -20 C
+     - 1.59 us
+     - 60.0 / 68.6 deg
+     - 55.2 dB
+     - 19.0 ppm/C (18.8)
+
+Every crossing meets its rows. The box TC follows the passives and the npn, not the
+transistors: bcs resistors with a wcs npn give the largest figure anywhere, 45.6 ppm/C
+against the specification's 60, with vref rising from 1.169 V at -20 C to 1.175 V at
+85 C. The tc bench sweeps temperature itself, so its two ss rows are one case. The
+lowest phase margin is the core loop's 52.7 deg with fast transistors, bcs passives and a
+wcs npn.

@@ -202,6 +202,15 @@ Balance capacitor's top-plate tab
 Simulation
 ----------
 
+Power-down probes on nets the extraction renames
+   The probe list was typed out from the schematics, so it named the core's inner nets
+   (r1a_5, rb_2 and so on). The extraction merges the resistor strings and names those
+   nets by place, so each probe made a new, floating node, and the bench's own test of
+   known positives reported 95 undriven nets beyond its two. The list is now built with the
+   extraction (``make pex``), from the extracted core's own nets. Magic gives each rppd
+   body a net joined to no device, which signoff ties to ground through 1e15 ohm. Those are
+   no circuit nodes, and the list leaves them out.
+
 Time step too small on the supply node
    A supply fed through 2 ohm with only device capacitance made a picosecond node, and
    the transient stopped at the first large current step. Every bench supply now has

@@ -66,10 +66,33 @@ def test_port_count_mismatch_fails(tmp_path):
         powerdown_probes.probe_nets(powerdown_probes.read_subcircuits([folder / "peahold.spice"]))
 
 
-def test_committed_probe_list_is_current(tmp_path):
-    fresh = tmp_path / "powerdown_probes.inc"
-    subprocess.run([sys.executable, str(ROOT / "benches" / "powerdown_probes.py"), str(fresh)], check=True)
-    assert fresh.read_text() == (ROOT / "benches" / "powerdown_probes.inc").read_text()
+EXTRACTED_LEAF = """* leaf, extracted
+.subckt leaf a b vss
+Rfloat0 net_body 0 1e15
+X0 a b vss vss sg13_hv_nmos w=1u l=1u
+X1 net_4_2 a b vss sg13_hv_nmos w=1u l=1u
+Cw0 a net_4_2 1e-16
+Cw1 net_body vss 4e-15
+.ends leaf
+"""
+
+
+def test_extracted_cell_replaces_its_schematic(tmp_path):
+    folder = small_netlist(tmp_path)
+    extracted = tmp_path / "leaf.spice"
+    extracted.write_text(EXTRACTED_LEAF)
+    subcircuits = powerdown_probes.read_netlists(folder, {"leaf": str(extracted)})
+    nets, devices = powerdown_probes.probe_nets(subcircuits)
+    assert sorted(nets) == ["por_n", "vref", "xdut.xone.net_4_2", "xdut.xtwo.net_4_2"]
+    assert ["vref", "xdut.xone.net_4_2"] in devices
+
+
+def test_extracted_cell_with_other_ports_fails(tmp_path):
+    folder = small_netlist(tmp_path)
+    extracted = tmp_path / "leaf.spice"
+    extracted.write_text(EXTRACTED_LEAF.replace(".subckt leaf a b vss", ".subckt leaf b a vss"))
+    with pytest.raises(ValueError):
+        powerdown_probes.read_netlists(folder, {"leaf": str(extracted)})
 
 
 def project_copy(tmp_path):
@@ -77,7 +100,8 @@ def project_copy(tmp_path):
     for folder in ["spice", "benches", "signoff"]:
         shutil.copytree(ROOT / folder, copy / folder)
     (copy / "build").mkdir()
-    for built, rule in (("peahold_seq.vvp", "rtl"), ("gds/pea_core.gds", "layout"), ("pex/pea_core.spice", "pex")):
+    for built, rule in (("peahold_seq.vvp", "rtl"), ("gds/pea_core.gds", "layout"), ("pex/pea_core.spice", "pex"),
+                        ("powerdown_probes.inc", "pex")):
         source = ROOT / "build" / built
         assert source.exists(), f"build/{built} is missing: run make {rule}"
         (copy / "build" / built).parent.mkdir(parents=True, exist_ok=True)

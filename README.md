@@ -49,7 +49,7 @@ them in metal only.
 | core strings | four rows of w=4u l=9.8u units, R1a and R1b interleaved, R2 in the last row, a dummy at each end of every row |
 | output divider | one row of twelve w=4u l=117u units, Ra in the middle, a dummy at each end |
 | balance capacitor | cmim, 40 by 40 um, on a |
-| input pair | two rows of 56u/7u fingers, A B B A over B A A B about the centre, a dummy finger at each end of each half, n-well ties on tail between them, substrate ring |
+| input pair | two rows of four 56u/7u fingers, A B B A over B A A B, a dummy finger at each end of each row, n-well tie columns on tail at both ends and the centre, substrate ring |
 | joins | the blocks' Metal3 stubs face one channel of Metal4 lines (vss, c, b, a) |
 
 The core measures 535 by 215 um (115,070 um2, signoff's area figure).
