@@ -251,6 +251,21 @@ Run time of the resized core
    crossing interpolated between steps, not the last step outside. CI then took 23 min 18
    s (ab4c4a2), with no reversal in any run at any corner.
 
+Run time of the extracted core
+   With the drawn core, CI at 5885b6f took 33 min 23 s, over its 30 minutes. A run of the
+   cycle bench took 571 to 593 s and one of tc 630 s, against 383 to 406 s and 427 to
+   439 s on the schematic core, and core_tc at tt took 123 s against 92 s on the
+   schematic, with or without Magic's floating resistor-body nets. XSPICE sets ngspice's
+   truncation tolerance trtol to 1 wherever a d_cosim device is present, against
+   ngspice's own default of 7, which the benches without the RTL (tc, wakeup, psrr) use.
+   Fix: ``set xtrtol=7`` in signoff/peahold.toml gives the benches that run the RTL the
+   default too. A mismatch seed then takes 1708 steps instead of 3097, a cycle run at fast
+   12557 instead of 15424 and a droop run 11079 instead of 12946. The figures moved by
+   little: two mismatch seeds by 0.01 mV at most, and at fast the turn-on overshoot from
+   89.8 to 90.3 mV, the refresh glitch from 0.365 to 0.381 mV, the refresh step from
+   0.023 to 0.024 mV and the droop from 0.018 to 0.019 mV (``signoff sim`` runs on a copy
+   of 5885b6f).
+
 Saved vectors dropped by reset
    The psrr, startup, tc and wakeup benches gave their save command in the control section
    and then ran reset, which drops it, so every run kept all 1733 vectors: a tc run held
