@@ -230,9 +230,10 @@ each row and in ``doc/mismatch.rst``.
        on the resized netlist.
      - row turn_on_overshoot, core_settled and wakeup, on the extracted core
      - fixed on the extracted core. The drawn array adds about 0.35 pF more wiring on c than
-       on a, and the capacitor grew to 40 um a side (2.4 pF). The overshoot at fast is
+       on a, and the capacitor grew to 40 um a side (2.4 pF). The overshoot at fast was
        89.8 mV on the extracted core against 93.7 mV with the schematic's 34 um
-       (``signoff sim ... cycle --corner fast``).
+       (``signoff sim ... cycle --corner fast``), and is 90.3 mV in CI at 94751e1, with
+       core_settled at most 0.008 mV and wake-up at most 3.61 us.
    * - W2
      - The extracted netlist gives every npn unit the kit's default self-heating.
      - serious

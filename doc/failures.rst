@@ -312,7 +312,10 @@ Noise bench operating point
    Without node sets the operating point of the tracking state sometimes failed gmin and
    source stepping and fell back to a transient operating point, and with the resized core
    it did not converge at the slow corner at all. The bench sets vbg, the hold node, vref
-   and the core and amplifier nodes near their typical values.
+   and the core and amplifier nodes near their typical values. On the extracted core at
+   the slow corner, gmin and source stepping fail again and ngspice falls back to a
+   transient operating point, which converges but takes 358 s against 44 s at tt (CI at
+   94751e1). This is open.
 
 Per-device noise totals
    ngspice 45's integrated per-device totals are wrong for OSDI devices (0.05 V for one

@@ -76,52 +76,64 @@ that script is not written.
 Results
 -------
 
-Every figure below comes from `signoff run signoff/peahold.toml` at commit ab4c4a2, run by
-`.ci/run` on a clean clone, on the schematics with junction areas and estimated wire
-loads (transistors, no extracted layout yet), at the locked corners: tt (tt, 3.3 V,
-27 C), slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). Its verdict was
-SIGNOFF OPEN: every item that failed stands on `signoff/pending`.
+Every figure below comes from the `signoff run` of both configurations at commit
+94751e1, run by `.ci/run` on a clean clone, at the locked corners: tt (tt, 3.3 V, 27 C),
+slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The core is the drawn and
+extracted one in every bench, and the other blocks are their schematics with junction
+areas and estimated wire loads. The verdicts were SIGNOFF PASS for
+`signoff/pea_core.toml` and SIGNOFF OPEN for `signoff/peahold.toml`, where every item
+that failed stands on `signoff/pending`.
+
+| Drawn core | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| DRC, the kit's KLayout decks | no error | passed | | |
+| LVS, Magic against `spice/pea_core.spice` | match | passed | | |
+| Box TC of the core loop's vbg, -20 to 85 C, extracted core | at most 60 ppm/C | 10.4 | 28.4 | 5.4 |
+
+The extraction carries 2856 fF of wiring (signoff's figure).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Held output after each of three samples | 1.05 to 1.30 V | 1.161 V | 1.165 V | 1.156 V | cycle |
 | Average current, load included | at most 6 uA | 3.52 uA | (2.84 uA) | (4.52 uA) | cycle |
-| Box TC, -20 to 85 C | at most 60 ppm/C | 10.4 | 28.0 | 5.2 | tc |
-| Mismatch sigma, 30 seeds at 27 C | at most 10 mV | 3.84 mV | | | mismatch |
-| Wake-up, enable to within 1.2 mV | at most 5 us | 2.88 us | 3.57 us | 3.40 us | wakeup |
-| Droop over 500 us at 85 C | at most 2 mV | 0.006 mV | 0.025 mV | 0.017 mV | droop |
+| Box TC, -20 to 85 C, extracted core | at most 60 ppm/C | 10.5 | 27.8 | 5.2 | tc |
+| Mismatch sigma, 30 seeds at 27 C | at most 10 mV | 3.97 mV | | | mismatch |
+| Wake-up, enable to within 1.2 mV, extracted core | at most 5 us | 2.91 us | 3.61 us | 3.39 us | wakeup |
+| Droop over 500 us at 85 C | at most 2 mV | 0.006 mV | 0.024 mV | 0.019 mV | droop |
 | Supply rejection at 10 kHz, holding | at least 40 dB | 55.4 dB | 55.2 dB | 55.5 dB | psrr |
-| Core loop phase margin, worst case | at least 45 deg | 57.2 | 60.4 | 53.6 | loop |
+| Core loop phase margin, worst case | at least 45 deg | 56.6 | 59.9 | 53.0 | loop |
 | Buffer phase margin, worst mode | at least 45 deg | 65.1 | 68.6 | 59.4 | loop |
-| Start-up to 1 %, worst block | at most 2.5 us | 1.18 us | 1.57 us | 1.17 us | startup |
-| Core error at every switch opening | at most 0.1 mV | 0.003 mV | 0.009 mV | 0.008 mV | wakeup |
-| First sample after a 1 us vdda ramp with en high | at most 1.2 mV | 0.007 mV | 0.044 mV | 0.017 mV | powerup |
-| First sample after a 1 ms vdda ramp with en high | at most 1.2 mV | 0.155 mV | 0.168 mV | 0.156 mV | powerup |
+| Start-up to 1 %, worst block | at most 2.5 us | 1.20 us | 1.60 us | 1.19 us | startup |
+| Core error at every switch opening | at most 0.1 mV | 0.006 mV | 0.008 mV | 0.008 mV | wakeup |
+| First sample after a 1 us vdda ramp with en high | at most 1.2 mV | 0.003 mV | 0.050 mV | 0.018 mV | powerup |
+| First sample after a 1 ms vdda ramp with en high | at most 1.2 mV | 0.156 mV | 0.173 mV | 0.165 mV | powerup |
 | Nets not driven in power-down, hold node excepted | 0 | 0 | 0 | 0 | powerdown |
-| vbg above its settled value after each core turn-on | at most 100 mV | 39.1 mV | 21.9 mV | 89.7 mV | cycle |
-| vref outside its levels across a refresh | at most 0.5 mV | 0.383 mV | 0.382 mV | 0.364 mV | cycle |
-| Net step of vref across a refresh | at most 0.3 mV | 0.013 mV | 0.048 mV | 0.023 mV | cycle |
-| Noise on the hold node before an opening | at most 0.4 mV | 0.79 mV, missed | 0.60 mV, missed | 1.04 mV, missed | noise |
+| vbg above its settled value after each core turn-on | at most 100 mV | 40.6 mV | 23.4 mV | 90.3 mV | cycle |
+| vref outside its levels across a refresh | at most 0.5 mV | 0.392 mV | 0.384 mV | 0.381 mV | cycle |
+| Net step of vref across a refresh | at most 0.3 mV | 0.013 mV | 0.055 mV | 0.024 mV | cycle |
+| Noise on the hold node before an opening | at most 0.4 mV | 0.81 mV, missed | 0.62 mV, missed | 1.06 mV, missed | noise |
 | Model against transistors | at most 2 mV | not built | | | model |
-| Stretch: box TC at tt | at most 30 ppm/C | 10.4 | | | tc |
-| Stretch: mismatch sigma | at most 5 mV | 3.84 mV | | | mismatch |
+| Stretch: box TC at tt | at most 30 ppm/C | 10.5 | | | tc |
+| Stretch: mismatch sigma | at most 5 mV | 3.97 mV | | | mismatch |
 
-The average current is judged at tt only, and the slow and fast values in parentheses
-are printed by the same bench. It counts vdda and vddd of the transistors. The
-sequencer runs as RTL and draws nothing in the simulation, and its switching current
-from the routed netlist is not estimated yet. The rows from the core error at every
-switch opening down are the project's own. The rows on TC and wake-up hold the
-extracted core in the specification, and the core is not drawn yet. The wake-up figure
-is the worst of four first wakes, from an empty and from a stale 1.3 V hold capacitor,
-with en just before and just after a clock edge. The noise figure is an estimate from
-.noise of the tracking state just before an opening, because ngspice has no periodic
-noise analysis.
+The specification gives the TC and wake-up rows on the extracted core, and they are
+marked so. The other rows run the same extracted core. The average current is judged at
+tt only, and the slow and fast values in parentheses are printed by the same bench. It
+counts vdda and vddd of the transistors. The sequencer runs as RTL and draws nothing in
+the simulation, and its switching current from the routed netlist is not estimated yet.
+The rows from the core error at every switch opening down are the project's own. The
+wake-up figure is the worst of four first wakes, from an empty and from a stale 1.3 V
+hold capacitor, with en just before and just after a clock edge. The noise figure is an
+estimate from .noise of the tracking state just before an opening, because ngspice has
+no periodic noise analysis. Mismatch reads 3.97 mV on the extracted core against
+3.84 mV on the schematic core at ab4c4a2. The extracted netlist numbers its devices anew,
+so the same seeds may draw other samples, but the cause was not traced further.
 
 The core was resized for mismatch from a table of each block's share
 (`doc/mismatch.rst`): the npn array went from 16 and 128 to 64 and 512 units at half the
 current density, the input pair doubled its area and its load was degenerated with rppd.
-Mismatch fell from 8.9 mV (signoff run at 9b12f3a) to 3.84 mV (the run above), which
-meets the 5 mV stretch goal. The npn array's PTAT error also spreads each part's TC.
+Mismatch fell from 8.9 mV (signoff run at 9b12f3a) to 3.84 mV (signoff run at ab4c4a2,
+schematic core), which meets the 5 mV stretch goal. The npn array's PTAT error also spreads each part's TC.
 Over 30 seeds at tt the box TC ran from 4.2 to 27.9 ppm/C (mean 10.1) in `signoff sim
 ... tc --samples 30` at 31be0b4, against 6.3 to 45.5 ppm/C over 16 seeds on the 16/128
 core in the review of the first landing. The held value still carries about 0.8 mV rms
@@ -176,19 +188,26 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 Run times
 ---------
 
-`.ci/run` on a clean clone took 23 min 18 s on 8 cores at commit ab4c4a2, 179 min of
-processor time. `signoff run signoff/peahold.toml` took 1392 s of it, and the tests
-(341 s, most of it the power-down bench's own test) ran beside it. With 676 npn units
-every time step of the whole circuit is costly, so each bench's single runs took, with
-every core busy: cycle 383 to 406 s, tc 427 to 439 s, wakeup 377 to 448 s, droop 269 to
-293 s, powerdown 257 to 293 s, powerup 156 to 190 s for the 1 us ramp and 313 to 338 s
-for the 1 ms ramp, and a mismatch seed 93 to 112 s. The benches that run the RTL for a row take a
-0.25 us maximum step, with a breakpoint 16 ns before every clock edge so that ngspice never
-steps back past the RTL's time (doc/failures.rst, run time of the resized core).
-Two later runs of `.ci/run` on clean clones took 23 min 47 s (63a7443) and 26 min 59 s
-(17502ea, 207 min of processor time). In the last one, the benches that no commit since
-ab4c4a2 had changed (droop, powerdown, loop) also took 5 to 20 % longer a run, so the
-machine's load moves the total by a few minutes.
+`.ci/run` on a clean clone took 26 min 48 s on 8 cores at commit 94751e1, 179 min of
+processor time. The two configurations run at the same time, with the tests beside
+them. `signoff run signoff/pea_core.toml` took about 6 min (DRC 16 s, LVS and extraction
+24 s, core_tc 213 to 257 s a corner, the layout fault 40 s). `signoff run
+signoff/peahold.toml` took 1498 s for its rows and 80 s for the circuit fault, and the
+tests took 427 s, most of it the power-down bench's own test. With 676 npn units every
+time step of the whole circuit is costly, and the extracted core costs more again: on
+the schematic core a core_tc run at tt took 92 s, and on the extracted core 123 s
+(doc/failures.rst, run time of the extracted core). Each bench's single runs took, with
+every core busy: cycle 390 to 398 s, tc 541 to 564 s, wakeup 411 to 445 s, droop 246 to
+252 s, powerdown 270 to 280 s, powerup 109 to 120 s for the 1 us ramp and 279 to 303 s
+for the 1 ms ramp, noise 44 s (358 s at slow, whose operating point falls back to a
+transient one), and a mismatch seed 63 to 113 s.
+
+The benches that run the RTL take a 0.25 us maximum step, with a breakpoint 16 ns before
+every clock edge so that ngspice never steps back past the RTL's time (doc/failures.rst,
+run time of the resized core), and ngspice's own truncation tolerance in place of the
+one that XSPICE sets. The run before that change, at 5885b6f, took 33 min 23 s, and the
+runs before the core was drawn took 23 to 27 min. The machine's load moves the total by
+a few minutes.
 
 Documents
 ---------
