@@ -176,8 +176,8 @@ of the project, and each must turn a passing check into a failing one.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| `tests/faults/q1_unit_on_q2.patch` | one Q1 unit of the npn array strapped to the c track, so a has 63 units and c 513 | lvs, in `signoff/pea_core.toml` |
-| `tests/faults/miller_cap_tenth.patch` | the amplifier's Miller capacitor typed 2.16 um long for 21.6 um, a tenth of its 0.7 pF | core_stability at tt, slow and fast, in `signoff/peahold.toml` |
+| `tests/cases/q1_unit_on_q2.patch` | one Q1 unit of the npn array strapped to the c track, so a has 63 units and c 513 | lvs, in `signoff/pea_core.toml` |
+| `tests/cases/miller_cap_tenth.patch` | the amplifier's Miller capacitor typed 2.16 um long for 21.6 um, a tenth of its 0.7 pF | core_stability at tt, slow and fast, in `signoff/peahold.toml` |
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice 45, Icarus Verilog 13, KLayout, the IHP SG13G2 kit in `$PDK_ROOT`,
