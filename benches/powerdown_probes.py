@@ -157,6 +157,9 @@ def wired(subcircuit):
     such nets to ground through 1e15 ohm. They are no nodes of the circuit, so they are
     left out, with the resistors and capacitors that reach them.
     """
+    for words in subcircuit["devices"]:
+        if words[0][0].lower() == "r" and not (words[0].lower().startswith("rfloat") and words[2] == "0"):
+            raise ValueError(f"resistor {words[0]} in an extraction: only signoff's ties of floating nets are known")
     devices = [words for words in subcircuit["devices"] if words[0][0].lower() == "x"]
     nets = set(subcircuit["ports"])
     for words in devices:

@@ -164,9 +164,9 @@ Turn-on overshoot on the extracted core
    The drawn array puts about 0.35 pF more wiring on c than on a (0.83 against 0.48 pF
    in the extraction), on top of the junctions that the balance capacitor was sized for.
    The turn-on overshoot at the fast corner rose from 89.7 mV on the schematic to 93.7 mV
-   (``signoff sim ... cycle --corner fast`` on the first extraction). The balance
-   capacitor grew from 34 to 40 um a side, which brought it back to 89.8 mV, against
-   91.8 mV with 37 um.
+   (``signoff sim ... cycle --corner fast`` on the first extraction, a working copy
+   before 5e20612). The balance capacitor grew from 34 to 40 um a side, which brought it
+   back to 89.8 mV, against 91.8 mV with 37 um (the same bench on copies with each size).
 
 Layout
 ------
@@ -265,6 +265,12 @@ Run time of the extracted core
    89.8 to 90.3 mV, the refresh glitch from 0.365 to 0.381 mV, the refresh step from
    0.023 to 0.024 mV and the droop from 0.018 to 0.019 mV (``signoff sim`` runs on a copy
    of 5885b6f).
+
+Extraction refused for want of its own output
+   With the extracted key set, ``signoff extract signoff/pea_core.toml`` stopped because
+   build/pex/pea_core.spice did not exist yet, though that file is made from its output.
+   The key now reads the variable own_extraction, and the Makefile extracts with
+   ``-D own_extraction=``, which takes the key away for that one command.
 
 Saved vectors dropped by reset
    The psrr, startup, tc and wakeup benches gave their save command in the control section

@@ -95,6 +95,14 @@ def test_extracted_cell_with_other_ports_fails(tmp_path):
         powerdown_probes.read_netlists(folder, {"leaf": str(extracted)})
 
 
+def test_extracted_resistor_between_nets_fails(tmp_path):
+    folder = small_netlist(tmp_path)
+    extracted = tmp_path / "leaf.spice"
+    extracted.write_text(EXTRACTED_LEAF.replace("Rfloat0 net_body 0 1e15", "R1 a net_4_2 10"))
+    with pytest.raises(ValueError):
+        powerdown_probes.read_netlists(folder, {"leaf": str(extracted)})
+
+
 def project_copy(tmp_path):
     copy = tmp_path / "project"
     for folder in ["spice", "benches", "signoff"]:

@@ -30,49 +30,6 @@ array plan. `spice/peahold.spice` wires them. The sequencer is synthesisable
 SystemVerilog in `rtl/`, and the benches run it as Icarus RTL inside ngspice's
 d_cosim.
 
-The drawn core
---------------
-
-The core (the npn array, the resistor units, the balance capacitor and the amplifier's
-input pair) is drawn by `layout/pea_core.py`, a KLayout script, and `make layout` writes
-`build/gds/pea_core.gds`. The script reads neither the netlist nor its generator, so LVS
-compares two descriptions written apart. It places the kit's npn13G2 cell from
-`sg13g2_pr.gds` and the kit's rppd, cmim, pmosHV, ntap1 and ptap1 PCells, and joins
-them in metal only.
-
-![pea_core layout](doc/pea_core_layout.png)
-
-| Part | Arrangement |
-|---|---|
-| npn array | 24 by 24 units in 3 by 3 tiles, Q1 at each tile's centre (64 units), Q2 around it (512), one ring of 100 dummies, 7.4 by 8.0 um pitch, substrate ring |
-| npn wiring | each unit diode-connected by a Metal1 strap, emitters on one Metal2 band a row, c on a Metal3 track over every column's straps, a on a track in the eight columns that hold Q1 |
-| core strings | four rows of w=4u l=9.8u units, R1a and R1b interleaved, R2 in the last row, a dummy at each end of every row |
-| output divider | one row of twelve w=4u l=117u units, Ra in the middle, a dummy at each end |
-| balance capacitor | cmim, 40 by 40 um, on a |
-| input pair | two rows of four 56u/7u fingers, A B B A over B A A B, a dummy finger at each end of each row, n-well tie columns on tail at both ends and the centre, substrate ring |
-| joins | the blocks' Metal3 stubs face one channel of Metal4 lines (vss, c, b, a) |
-
-The core measures 535 by 215 um (115,070 um2, signoff's area figure).
-`make layout-png` draws the plot above. signoff's DRC runs the kit's KLayout decks and its
-LVS matches Magic's extraction against `spice/pea_core.spice`.
-
-The extracted netlist that the benches simulate is signoff's own extraction (capacitance
-only) with `selft=0` added on every npn13G2 unit by `scripts/no_self_heating.py`
-(`make pex`). signoff's netlist gives each unit only nx, so the kit's default
-self-heating returns, and with it a thermal node on each of the 676 units. A unit
-carries at most 0.2 uA at about 0.75 V, so it warms by under 2 mK, worth microvolts of
-Vbe. signoff's own netlist, with self-heating, was run at tt as well, and no run stalled.
-core_tc gave the same 10.428 ppm/C in 180 s against 151 s, and wakeup gave 2.913 us
-against 2.914 us in 595 s against 512 s (`signoff sim` runs on a working copy of this
-layout). Self-heating moves no figure and costs about a sixth more run time, which CI
-does not have.
-
-The specification also asks for a script of the project's own that measures LU.b and the
-wide-metal spacing. signoff's DRC runs the kit's deck, which judges both (LU.b, and the
-wide-line spacing rules such as M1.e, M1.f, M2.e and TM2.b, all of which the DRC log of
-the signoff run shows executed), and the project writes no check that signoff makes. So
-that script is not written.
-
 Results
 -------
 
@@ -90,7 +47,7 @@ that failed stands on `signoff/pending`.
 | LVS, Magic against `spice/pea_core.spice` | match | passed | | |
 | Box TC of the core loop's vbg, -20 to 85 C, extracted core | at most 60 ppm/C | 10.4 | 28.4 | 5.4 |
 
-The extraction carries 2856 fF of wiring (signoff's figure).
+The extraction carries 2856 fF of wiring (signoff's figure in the same run).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -133,13 +90,58 @@ The core was resized for mismatch from a table of each block's share
 (`doc/mismatch.rst`): the npn array went from 16 and 128 to 64 and 512 units at half the
 current density, the input pair doubled its area and its load was degenerated with rppd.
 Mismatch fell from 8.9 mV (signoff run at 9b12f3a) to 3.84 mV (signoff run at ab4c4a2,
-schematic core), which meets the 5 mV stretch goal. The npn array's PTAT error also spreads each part's TC.
+schematic core), which meets the 5 mV stretch goal. The npn array's PTAT error also
+spreads each part's TC.
 Over 30 seeds at tt the box TC ran from 4.2 to 27.9 ppm/C (mean 10.1) in `signoff sim
 ... tc --samples 30` at 31be0b4, against 6.3 to 45.5 ppm/C over 16 seeds on the 16/128
 core in the review of the first landing. The held value still carries about 0.8 mV rms
 of sampled noise at tt, most of it from the always-on bias through the core amplifier's
 bias leg, against 0.4 mV wanted, and three attempts to filter it are in
 `runs/hold_noise_attempts.txt`. That row stands on `signoff/pending`.
+
+The drawn core
+--------------
+
+The core (the npn array, the resistor units, the balance capacitor and the amplifier's
+input pair) is drawn by `layout/pea_core.py`, a KLayout script, and `make layout` writes
+`build/gds/pea_core.gds`. The script reads neither the netlist nor its generator, so LVS
+compares two descriptions written apart. It places the kit's npn13G2 cell from
+`sg13g2_pr.gds` and the kit's rppd, cmim, pmosHV, ntap1 and ptap1 PCells, and joins
+them in metal only.
+
+![pea_core layout](doc/pea_core_layout.png)
+
+| Part | Arrangement |
+|---|---|
+| npn array | 24 by 24 units in 3 by 3 tiles, Q1 at each tile's centre (64 units), Q2 around it (512), one ring of 100 dummies, 7.4 by 8.0 um pitch, substrate ring |
+| npn wiring | each unit diode-connected by a Metal1 strap, emitters on one Metal2 band a row, c on a Metal3 track over every column's straps, a on a track in the eight columns that hold Q1 |
+| core strings | four rows of w=4u l=9.8u units, R1a and R1b interleaved, R2 in the last row, a dummy at each end of every row |
+| output divider | one row of twelve w=4u l=117u units, Ra in the middle, a dummy at each end |
+| balance capacitor | cmim, 40 by 40 um, on a |
+| input pair | two rows of four 56u/7u fingers, A B B A over B A A B, a dummy finger at each end of each row, n-well tie columns on tail at both ends and the centre, substrate ring |
+| joins | the blocks' Metal3 stubs face one channel of Metal4 lines (vss, c, b, a) |
+
+The core measures 535 by 215 um (115,070 um2, signoff's area figure in the CI run at
+94751e1). `make layout-png` draws the plot above. signoff's DRC runs the kit's KLayout decks and its
+LVS matches Magic's extraction against `spice/pea_core.spice`.
+
+The extracted netlist that the benches simulate is signoff's own extraction (capacitance
+only) with `selft=0` added on every npn13G2 unit by `scripts/no_self_heating.py`
+(`make pex`). signoff's netlist gives each unit only nx, so the kit's default
+self-heating returns, and with it a thermal node on each of the 676 units. A unit
+carries at most 0.2 uA at about 0.75 V, so it warms by under 2 mK, worth microvolts of
+Vbe. signoff's own netlist, with self-heating, was run at tt as well, and no run stalled.
+core_tc gave the same 10.428 ppm/C in 180 s against 151 s, and wakeup gave 2.913 us
+against 2.914 us in 595 s against 512 s (`signoff sim` runs on working copies of this
+layout before 5e20612, the core_tc pair with the earlier 34 um balance capacitor).
+Self-heating moves no figure and costs about a sixth more run time, which CI does not
+have.
+
+The specification also asks for a script of the project's own that measures LU.b and the
+wide-metal spacing. signoff's DRC runs the kit's deck, which judges both (LU.b, and the
+wide-line spacing rules such as M1.e, M1.f, M2.e and TM2.b, all of which the DRC log of
+the CI run at a189eda shows executed), and the project writes no check that signoff
+makes. So that script is not written.
 
 Ports
 -----
