@@ -16,12 +16,12 @@ ARRAY = 24
 PITCH_X, PITCH_Y = 7.4, 8.0
 
 
-def rect(cell, layer, x1, y1, x2, y2):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
+def rect(cell, layer, x1, y1, x2, y2, trans=db.DTrans()):
+    cell.shapes(cell.layout().layer(*layer)).insert(trans * db.DBox(x1, y1, x2, y2))
 
 
-def via(cell, cut, x, y, size=0.19):
-    rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+def via(cell, cut, x, y, size=0.19, trans=db.DTrans()):
+    rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2, trans)
 
 
 def substrate_ring(cell, x1, y1, x2, y2, width=0.8):
@@ -129,8 +129,7 @@ class _Block:
         self.cache = {}
 
     def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*layer)
-        self.cell.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        rect(self.cell, layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
     def hwire(self, layer, y, x1, x2):
         self.box(layer, min(x1, x2) - HALF, y - HALF, max(x1, x2) + HALF, y + HALF)
@@ -386,12 +385,6 @@ RING_GAP = 1.0
 
 
 def draw_pair(layout, cell):
-    def box(layer, x1, y1, x2, y2, trans=db.DTrans()):
-        cell.shapes(layout.layer(*layer)).insert(trans * db.DBox(x1, y1, x2, y2))
-
-    def via(layer, x, y, trans=db.DTrans()):
-        box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095, trans)
-
     def place(child, trans):
         cell.insert(db.DCellInstArray(child.cell_index(), trans))
 
@@ -439,25 +432,25 @@ def draw_pair(layout, cell):
                 t = db.DTrans(rotation, db.DVector(origin_x, origin_y))
                 place(device, t)
 
-                box(POLY, gate.left, height, gate.right, height + 0.6, t)
+                rect(cell, POLY, gate.left, height, gate.right, height + 0.6, t)
                 for cx in cont_x:
-                    box(CONT, cx, height + 0.32, cx + 0.16, height + 0.48, t)
+                    rect(cell, CONT, cx, height + 0.32, cx + 0.16, height + 0.48, t)
                 pad_left = gate.left + 0.06 if kind != "dummy" else -(TAP_GAP + TAP_W / 2)
-                box(M1, pad_left, height + 0.27, gate.right - 0.06, height + 0.53, t)
+                rect(cell, M1, pad_left, height + 0.27, gate.right - 0.06, height + 0.53, t)
 
                 if kind == "dummy":
                     levels = (TAIL_LEVEL, TAIL_LEVEL)
                 else:
                     stalk = activ.center().x + STALK_OFFSET[row]
                     level = height + GATE_LEVEL[row][kind]
-                    box(M1, stalk - 0.25, height + 0.27, stalk + 0.25, level + 0.2, t)
-                    via(VIA1, stalk, level, t)
+                    rect(cell, M1, stalk - 0.25, height + 0.27, stalk + 0.25, level + 0.2, t)
+                    via(cell, VIA1, stalk, level, trans=t)
                     join_bus(stalk, level, t)
                     levels = (TAIL_LEVEL, DRAIN_LEVEL[row][kind])
                 for sx, level in zip(strip_x, levels):
-                    box(M1, sx - 0.08, level - 0.2, sx + 0.08, 0, t)
-                    box(M1, sx - 0.15, level - 0.2, sx + 0.15, level + 0.2, t)
-                    via(VIA1, sx, level, t)
+                    rect(cell, M1, sx - 0.08, level - 0.2, sx + 0.08, 0, t)
+                    rect(cell, M1, sx - 0.15, level - 0.2, sx + 0.15, level + 0.2, t)
+                    via(cell, VIA1, sx, level, trans=t)
                     join_bus(sx, level, t)
 
     # n-well ties on tail, each a column joining the two tail buses
@@ -466,15 +459,15 @@ def draw_pair(layout, cell):
     for tx in (tap_left, center - TAP_W / 2, mirror_x(tap_left) - TAP_W):
         place(ntap, db.DTrans(db.DVector(tx, tap_bottom)))
         cx = tx + TAP_W / 2
-        box(M1, tx + 0.08, tap_bottom + TAIL_LEVEL - 0.3, tx + 0.92, tap_top - TAIL_LEVEL + 0.3)
+        rect(cell, M1, tx + 0.08, tap_bottom + TAIL_LEVEL - 0.3, tx + 0.92, tap_top - TAIL_LEVEL + 0.3)
         for y in (tap_bottom + TAIL_LEVEL, tap_top - TAIL_LEVEL):
-            via(VIA1, cx, y)
+            via(cell, VIA1, cx, y)
             join_bus(cx, y)
 
     # well and thick oxide over the whole array, 0.7 um round the ties (NW.e1 asks 0.62 inside ThickGateOx)
     well = db.DBox(tap_left - 0.7, row_y[0] - 0.7, mirror_x(tap_left) + 0.7, tap_top + 0.7)
-    box(NWELL, well.left, well.bottom, well.right, well.top)
-    box(THICK_OX, well.left, well.bottom, well.right, well.top)
+    rect(cell, NWELL, well.left, well.bottom, well.right, well.top)
+    rect(cell, THICK_OX, well.left, well.bottom, well.right, well.top)
 
     # side lines to the north edge: dp and a on the left, dn and b on the right
     lines = {
@@ -484,14 +477,14 @@ def draw_pair(layout, cell):
         "b": (mirror_x(line_a), row_y[0] + height + GATE_LEVEL[0]["b"]),
     }
     for x, *levels in lines.values():
-        box(M1, x - LINE_W / 2, levels[0] - 0.3, x + LINE_W / 2, port_y + 0.2)
+        rect(cell, M1, x - LINE_W / 2, levels[0] - 0.3, x + LINE_W / 2, port_y + 0.2)
         for y in levels:
-            via(VIA1, x, y)
+            via(cell, VIA1, x, y)
             join_bus(x, y)
 
     # horizontal buses on Metal2
     for y, xs in buses.items():
-        box(M2, min(xs) - 0.3, y - BUS_W / 2, max(xs) + 0.3, y + BUS_W / 2)
+        rect(cell, M2, min(xs) - 0.3, y - BUS_W / 2, max(xs) + 0.3, y + BUS_W / 2)
 
     # substrate ring on vss
     side_ring = layout.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": f"{total_h:.3f}u"})
@@ -504,9 +497,9 @@ def draw_pair(layout, cell):
     # The ptap1 pieces leave notches in Metal1 at the corners (M1.b), so the ring is closed in Metal1.
     inset = 0.08
     for x in (0, total_w - RING_W):
-        box(M1, x + inset, inset, x + RING_W - inset, total_h - inset)
+        rect(cell, M1, x + inset, inset, x + RING_W - inset, total_h - inset)
     for y in (0, ring_top):
-        box(M1, inset, y + inset, total_w - inset, y + RING_W - inset)
+        rect(cell, M1, inset, y + inset, total_w - inset, y + RING_W - inset)
 
     # Metal3 port stubs reaching the north edge
     north = cell.dbbox().top
@@ -516,9 +509,9 @@ def draw_pair(layout, cell):
     ports = {}
     for name, (x, y) in stubs.items():
         if name in lines or name == "vss":
-            via(VIA1, x, y)
-        box(M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        via(VIA2, x, y)
+            via(cell, VIA1, x, y)
+        rect(cell, M2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        via(cell, VIA2, x, y)
         ports[name] = db.DBox(x - 1, min(y - 0.3, north - 2), x + 1, north)
         cell.shapes(layout.layer(*M3)).insert(ports[name])
     return ports
