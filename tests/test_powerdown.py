@@ -121,10 +121,6 @@ def test_bench_finds_known_floating_nets(tmp_path):
     copy = project_copy(tmp_path)
     for case in KNOWN_POSITIVES:
         subprocess.run(["patch", "-p1", "-s", "-i", str(CASES / case)], cwd=copy, check=True)
-    config = copy / "signoff" / "peahold.toml"
-    if 'name = "powerdown"' not in config.read_text():
-        with config.open("a") as handle:
-            handle.write('\n[[bench]]\nname = "powerdown"\ndeck = "benches/powerdown.sp"\n')
     subprocess.run(["signoff", "sim", "signoff/peahold.toml", "powerdown", "--corner", "tt", "-j", "1",
                     "--out", "build/powerdown_test"], cwd=copy, capture_output=True, text=True)
     log = (copy / "build" / "powerdown_test" / "spec" / "powerdown" / "tt" / "run.log").read_text()
