@@ -258,8 +258,8 @@ Run time of the extracted core
    schematic, with or without Magic's floating resistor-body nets. XSPICE sets ngspice's
    truncation tolerance trtol to 1 wherever a d_cosim device is present, against
    ngspice's own default of 7, which the benches without the RTL (tc, wakeup, psrr) use.
-   Fix: ``set xtrtol=7`` in signoff/peahold.toml gives the benches that run the RTL the
-   default too. A mismatch seed then takes 1708 steps instead of 3097, a cycle run at fast
+   Fix: ``set xtrtol=7`` in benches/peahold_benches.toml gives the benches that run the
+   RTL the default too. A mismatch seed then takes 1708 steps instead of 3097, a cycle run at fast
    12557 instead of 15424 and a droop run 11079 instead of 12946. The figures moved by
    little: two mismatch seeds by 0.01 mV at most, and at fast the turn-on overshoot from
    89.8 to 90.3 mV, the refresh glitch from 0.365 to 0.381 mV, the refresh step from

@@ -173,13 +173,17 @@ items of `signoff/pending`.
 | `signoff/peahold.toml` | models | the whole circuit on the extracted core and the other blocks' schematics, and the circuit fault |
 | `crossings/peahold_crossings.toml` | models | the crossings of passives against transistors, run by hand with `signoff sim`, never by CI |
 
+Both models configurations include `benches/peahold_benches.toml`, which lists the
+blocks, the drawn core, the simulator settings and the benches, so the crossings run the
+same benches as CI.
+
 Two planted faults are `[[fault]]` entries, each a patch that signoff applies to a copy
 of the project, and each must turn a passing check into a failing one.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/cases/q1_unit_on_q2.patch` | one Q1 unit of the npn array strapped to the c track, so a has 63 units and c 513 | lvs, in `signoff/pea_core.toml` |
-| `tests/cases/miller_cap_tenth.patch` | the amplifier's Miller capacitor typed 2.16 um long for 21.6 um, a tenth of its 0.7 pF | core_stability at tt, slow and fast, in `signoff/peahold.toml` |
+| `tests/cases/miller_cap_tenth.patch` | the amplifier's Miller capacitor given l=2.16u for 21.6u, a tenth of its 0.7 pF | core_stability at tt, slow and fast, in `signoff/peahold.toml` |
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice 45, Icarus Verilog 13, KLayout, the IHP SG13G2 kit in `$PDK_ROOT`,
