@@ -13,7 +13,7 @@ M3_PIN, M3_TEXT, M4_PIN, M4_TEXT = (30, 2), (30, 25), (50, 2), (50, 25)
 
 # npn array: 24 x 24 units in 3 x 3 tiles, Q1 at each tile's centre, one ring of dummies
 ARRAY = 24
-PITCH_X, PITCH_Y = 7.4, 8.0
+PITCH_X, PITCH_Y = 7.4, 8.0  # 0.7 and 0.9 um between the units' pSD, a track's room beside each unit
 
 
 def rect(cell, layer, x1, y1, x2, y2, trans=db.DTrans()):
