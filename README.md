@@ -212,8 +212,10 @@ The benches that run the RTL take a 0.25 us maximum step, with a breakpoint 16 n
 every clock edge so that ngspice never steps back past the RTL's time (doc/failures.rst,
 run time of the resized core), and ngspice's own truncation tolerance in place of the
 one that XSPICE sets. The run before that change, at 5885b6f, took 33 min 23 s, and the
-runs before the core was drawn took 23 to 27 min. A last run at a189eda, which only
-moved the fault patches into `tests/cases/`, took 27 min 7 s with the same figures. The
+runs before the core was drawn took 23 to 27 min. Later runs at a189eda, which moved the
+fault patches into `tests/cases/`, and at ff00738, after the review's mends (one benches
+file for both models configurations, one drawing helper in the layout script, which
+gives the same GDS), took 27 min 7 s and 26 min 27 s with the same figures. The
 machine's load moves the total by a few minutes.
 
 Documents
