@@ -59,6 +59,7 @@ foreach start 0 1.3
     meas tran vbg_open find v(xdut.vbg) at=$before_open
     let sample_error_mv = abs(vbg_open - $settled) * 1e3
     echo "sample_error_mv = $&sample_error_mv"
+    wrdata wake_{$start}_{$tracking}.txt v(vref) v(xdut.vbg)
   end
 end
 
