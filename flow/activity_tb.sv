@@ -1,0 +1,54 @@
+// Activity of the routed sequencer over one refresh period, for its power estimate
+
+`timescale 1ns / 1ps
+
+module activity_tb;
+
+  logic clk = 1'b0;
+  logic en = 1'b0;
+  logic por_n = 1'b0;
+  logic refresh_req = 1'b0;
+  logic core_on, core_onb, samp, sampb, gopen, gopenb, boost, boostb, bufen, bufenb, ready;
+  int samples = 0;
+  int earlier;
+
+  peahold_seq dut (
+      .clk        (clk),
+      .en         (en),
+      .refresh_req(refresh_req),
+      .por_n      (por_n),
+      .core_on    (core_on),
+      .core_onb   (core_onb),
+      .samp       (samp),
+      .sampb      (sampb),
+      .gopen      (gopen),
+      .gopenb     (gopenb),
+      .boost      (boost),
+      .boostb     (boostb),
+      .bufen      (bufen),
+      .bufenb     (bufenb),
+      .ready      (ready)
+  );
+
+  // 2 MHz
+  always #250 clk = ~clk;
+
+  always @(negedge samp) samples++;
+
+  // The window runs from the end of the first sample to the same point of the next, so it holds
+  // the HOLD count and one timed refresh and leaves out the first wake.
+  initial begin
+    #1000 por_n = 1'b1;
+    #1000 en = 1'b1;
+    @(negedge samp);
+    #1 earlier = samples;
+    $dumpfile("activity.vcd");
+    $dumpvars(0, dut);
+    repeat (1000) @(posedge clk);
+    #1 $dumpoff;
+    $display("samples = %0d", samples - earlier);
+    $display("ready = %b", ready);
+    $finish;
+  end
+
+endmodule
