@@ -23,6 +23,10 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# The tree only has to balance a 2 MHz clock, and the smallest buffer takes a third off its
+# power, which matters against the sequencer's current budget.
+export CTS_BUF_LIST = sg13g2_buf_1
+
 # tracks on the cells' grid
 export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
