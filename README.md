@@ -77,7 +77,8 @@ The specification gives the TC and wake-up rows on the extracted core, and they 
 marked so. The other rows run the same extracted core. The average current is judged at
 tt only, and the slow and fast values in parentheses are printed by the same bench. It
 counts vdda and vddd of the transistors. The sequencer runs as RTL and draws nothing in
-the simulation, and its switching current from the routed netlist is not estimated yet.
+the simulation. Its current is estimated from the routed netlist by the flow bench (see
+the sequencer's layout below), and no goal bounds the sum yet.
 The rows from the core error at every switch opening down are the project's own. The
 wake-up figure is the worst of four first wakes, from an empty and from a stale 1.3 V
 hold capacitor, with en just before and just after a clock edge. The noise figure is an
@@ -143,6 +144,52 @@ wide-line spacing rules such as M1.e, M1.f, M2.e and TM2.b, all of which the DRC
 the CI run at a189eda shows executed), and the project writes no check that signoff
 makes. So that script is not written.
 
+The sequencer's layout
+----------------------
+
+The sequencer is placed and routed by the kit's stock OpenROAD-flow-scripts in
+`$FLOW_HOME` (platform ihp-sg13g2). `flow/flow.py` runs the flow on every file in `rtl/`
+from `flow/config.mk` and `flow/peahold_seq.sdc` into `build/flow/`, starting afresh each
+time. It then times the routed layout with the flow's extracted parasitics at the
+stdcells' slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one corner to an
+OpenROAD session, with every cell and net delay derated by 5% early and late. It is the
+flow bench of `signoff/peahold.toml`, and `make flow` runs it alone in about a minute.
+
+The clock is 500 ns. en, por_n and refresh_req have no clock relation, so their wires are
+bounded to 20 ns with no hold check, and every output must switch within 20 ns of its
+clock edge, far inside the half clock between the guard and the switches. The flow
+repairs both corners at once with a 0.1 ns hold margin. The clock tree is built from the
+smallest buffer, which brought the tree's current from 0.643 uA (the flow's own choice of
+buffers, `flow/flow.py` at bb1d435) to 0.431 uA. The figures below come from
+`signoff sim signoff/peahold.toml flow --corner tt` at f80c004.
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup slack, path delays and recovery included | 17.488 ns | 18.950 ns |
+| Worst hold slack, removal included | 0.317 ns | 0.135 ns |
+
+The routed block has 171 cells (23 registers) in 2477 um2, with no violation left by the
+detailed router and no antenna violation. The flow's own KLayout DRC and LVS are not run.
+
+The supply current at 2 MHz is an estimate from OpenSTA's power report at the typical
+Liberty corner (1.2 V, 25 C) with the routed parasitics. The activity comes from a
+zero-delay Icarus run of the routed netlist over the 1000 clocks from the end of one
+sample to the end of the next, with en and por_n high and no request, so it is the HOLD
+count and one timed refresh. Glitches are not counted.
+
+| Part | Current |
+|---|---|
+| Clock tree | 0.431 uA |
+| Registers | 2.385 uA |
+| Combinational | 0.154 uA |
+| Leakage | 0.024 uA |
+| Total | 2.994 uA |
+
+The current's budget is 1.0 uA. The registers take 2.385 uA, about 0.1 uA each, and most
+of a register's share is the internal power of its clock pin in the Liberty, drawn whether
+or not its data changes. Meeting the budget needs most registers off the 2 MHz clock
+during HOLD.
+
 Ports
 -----
 
@@ -162,7 +209,8 @@ Commands
 
 `make` builds the RTL and runs the whole circuit at the typical corner (the cycle
 bench), printing its figures. `make layout` draws the core, and `make pex` extracts it
-and writes the netlist that the benches simulate. `make check` is the test command: it
+and writes the netlist that the benches simulate. `make flow` places and routes the
+sequencer and prints its slack, violations and current. `make check` is the test command: it
 builds all three, runs `signoff run` on each configuration in `signoff/` at the same
 time with the measurement code's tests beside them, prints each log, and then the open
 items of `signoff/pending`.
@@ -187,6 +235,7 @@ of the project, and each must turn a passing check into a failing one.
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice 45, Icarus Verilog 13, KLayout, the IHP SG13G2 kit in `$PDK_ROOT`,
+OpenROAD-flow-scripts in `$FLOW_HOME` with its Yosys and OpenROAD,
 Python 3 with numpy, scipy, matplotlib and pytest, and make. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on
 `signoff/pending`, which lists every figure not yet met and every part not yet built.
