@@ -199,6 +199,24 @@ Balance capacitor's top-plate tab
    onto it failed MIM.e and TM1.b at its inner corners. TopMetal1 is widened to 1 um past
    the MIM along that side before the tab joins it.
 
+Logic
+-----
+
+Unconstrained synchroniser input
+   The first constraints bounded en, por_n and refresh_req with set_max_delay alone, and
+   OpenSTA's check_setup reported the first flop of refresh_req's synchroniser as an
+   unconstrained endpoint, because an input with no input delay starts no timed path.
+   The three inputs now have a zero input delay on clk, which the max delay overrides, and
+   the flow script fails when check_setup reports anything at either corner.
+
+Sequencer current over its budget
+   The first routed sequencer, 23 registers on the 2 MHz clock, came out at an estimated
+   3.24 uA against its 1.0 uA budget (``flow/flow.py`` at bb1d435). The flow's clock tree of
+   sg13g2_buf_4 took 0.64 uA of it, and a tree of sg13g2_buf_1 brought the total to
+   2.99 uA (flow bench at f80c004). The registers take 2.39 uA, mostly the internal power
+   of their clock pins, so the budget needs the HOLD count off the full-rate clock. This
+   is open.
+
 Simulation
 ----------
 
