@@ -1,5 +1,4 @@
-# Routing tracks for peahold_seq. The platform's own pitches miss the cells' pin grid, which
-# leaves the detailed router searching off-grid access and costs most of its run time.
+# Routing tracks on the cells' own pitches, which the platform's tracks miss
 make_tracks Metal1 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 make_tracks Metal3 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
