@@ -1,17 +1,15 @@
 // Peahold sequencer. It wakes the bandgap core, tracks it onto the hold capacitor on the
-// first wake and samples it again every 1000 clock cycles or on request, then keeps the
-// core off while the buffer drives the held value. en low or por_n low resets it at once,
-// and a two-flop synchronizer releases the reset on the clock, so the settle count starts
-// at the release while the core is already on. Every control leaves in both polarities and
-// is 0 in reset, so the level shifters' safe state is the power-down state.
+// first wake, samples it again every 1000 clock cycles or on a request, and keeps the core off
+// while the buffer holds. en or por_n low resets it at once, and a two-flop synchronizer
+// releases the reset on the clock. Each control of the core, switches, guard and boost is one
+// flop ANDed with en and por_n, set in reset so that the first wake starts from en, and no
+// decoding glitch reaches the analog side.
 //
 // Orderings on every sample. The guard opens half a clock before the switches close on a
-// refresh, and closes half a clock after they open. The core stays on one full clock after
-// the switches open, so it never loses its current while they are still closed. The boost,
-// on the first wake only, also bypasses the hold path's noise filter. It ends three clocks
-// before the switches open, so the last 1.5 us of the first wake track through the filter and
-// the kick that ending the boost leaves on the hold node settles through it. A refresh tracks
-// through the filter throughout.
+// refresh and closes half a clock after they open. The core stays on one clock after the
+// switches open. The boost, first wake only, also bypasses the hold path's noise filter, and
+// ends three clocks before the first opening so that its kick on the hold node settles
+// through the filter.
 
 `default_nettype none
 
@@ -54,9 +52,7 @@ module peahold_seq #(
   logic sync1, rst_n;
   state_t state, state_next;
   logic [CountWidth-1:0] count, count_next;
-  logic first;
-  logic core_late;
-  logic guard_late;
+  logic core_q, samp_q, guard_q, boost_q;
   logic [2:0] req_sync;
   logic req_rise;
 
@@ -120,42 +116,45 @@ module peahold_seq #(
       count <= count_next;
     end
 
-  // first wake tracks from en
+  // registered controls
+  // Reset sets them, so each control follows en through its AND gate on the first wake. When
+  // en or por_n falls, the AND gate clears the control before the preset, which comes through
+  // the synchronizer's clear, reaches the flop.
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                                 first <= 1'b1;
-    else if (state == SAMPLE && state_next == HOLD) first <= 1'b0;
-
-  // core held one clock past the sample
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) core_late <= 1'b0;
-    else        core_late <= (state_next == WAKE) || (state_next == SAMPLE) || (state == SAMPLE);
+    if (!rst_n) begin
+      core_q  <= 1'b1;
+      samp_q  <= 1'b1;
+      boost_q <= 1'b1;
+    end else begin
+      core_q  <= (state_next == WAKE) || (state_next == SAMPLE) || (state == SAMPLE);
+      samp_q  <= (state_next == SAMPLE) || (samp_q && state_next != HOLD);
+      boost_q <= boost_q && state_next != SAMPLE
+                 && !(state_next == WAKE && count_next < CountWidth'(BoostLead - SampleCycles));
+    end
 
   // guard on the falling edge
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) guard_late <= 1'b0;
-    else        guard_late <= (state == SAMPLE) || (state == WAKE && count == 0);
+    if (!rst_n) guard_q <= 1'b1;
+    else        guard_q <= samp_q || (state == WAKE && count == 0);
 
   // ready after the first sample
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       ready <= 1'b0;
-    else if (state == HOLD && !first && count == CountWidth'(ReadyDelay - 1))
+    else if (state == HOLD && count == CountWidth'(ReadyDelay - 1))
       ready <= 1'b1;
 
   // controls
-  always_comb begin
-    core_on = arst_n & (first | core_late);
-    samp    = arst_n & (first | state == SAMPLE);
-    gopen   = arst_n & (first | guard_late);
-    boost   = arst_n & first & ~(state == SAMPLE)
-              & ~(state == WAKE && count < CountWidth'(BoostLead - SampleCycles));
-    bufen   = arst_n;
-    core_onb = ~core_on;
-    sampb    = ~samp;
-    gopenb   = ~gopen;
-    boostb   = ~boost;
-    bufenb   = ~bufen;
-  end
+  assign core_on  = arst_n & core_q;
+  assign samp     = arst_n & samp_q;
+  assign gopen    = arst_n & guard_q;
+  assign boost    = arst_n & boost_q;
+  assign bufen    = arst_n;
+  assign core_onb = ~core_on;
+  assign sampb    = ~samp;
+  assign gopenb   = ~gopen;
+  assign boostb   = ~boost;
+  assign bufenb   = ~bufen;
 
 endmodule
 
