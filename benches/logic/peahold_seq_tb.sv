@@ -322,7 +322,7 @@ module peahold_seq_tb;
     repeat (3) @(posedge clk);
   endtask
 
-  // the sequence of one check of the first wake and two timed periods, in real time
+  // first wake and two timed periods, checked in real time
   time en_rise;
   task automatic first_wake_and_period(input int phase);
     time open_1, open_2, open_3, ready_rise;
@@ -437,7 +437,7 @@ module peahold_seq_tb;
     drop_everywhere(1'b0);
     drop_everywhere(1'b1);
 
-    // random requests and power-downs over three periods
+    // random requests and power-downs, fixed seed
     wake(70);
     repeat (400) begin
       int wait_cycles;
