@@ -43,7 +43,7 @@ def wakeup(run, out):
     final = float(found[0])
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, **FIGURE)
     for start, colour in (("0", "tab:blue"), ("1.3", "tab:orange")):
-        time, (vref, vbg) = read_wrdata(os.path.join(folder, f"wake_{start}_3.0.txt"), 2)
+        time, (vref, vbg) = read_wrdata(os.path.join(folder, f"wake_{start}_6.txt"), 2)
         t_us = (time - 8e-6) * 1e6
         if start == "0":
             top.plot(t_us, vbg, lw=0.8, color="tab:gray", label="vbg")

@@ -27,22 +27,30 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2).lower(), 1.0)
 
 
+def factor(text, params):
+    return params[text] if text in params else spice_number(text)
+
+
 def evaluate(expression, params):
-    """A PWL point such as {t_open+0.5u}, in seconds."""
+    """A PWL point such as {t_open+tclk} or {t_refresh+4.5*tclk}, in seconds."""
     body = expression.strip()
     if body.startswith("{") and body.endswith("}"):
         body = body[1:-1]
-    terms = re.split(r"(?=[+-])", body.replace(" ", ""))
+    terms = re.split(r"(?<![eE])(?=[+-])", body.replace(" ", ""))
     total = 0.0
     for term in terms:
         if not term:
             continue
         sign = -1.0 if term[0] == "-" else 1.0
-        name = term.lstrip("+-")
-        if name in params:
-            total += sign * params[name]
-        else:
-            total += sign * spice_number(name)
+        product = re.fullmatch(r"([^*/]+)(?:([*/])([^*/]+))?", term.lstrip("+-"))
+        if not product:
+            raise ValueError(f"not a sum of products: {expression!r}")
+        value = factor(product.group(1), params)
+        if product.group(2) == "*":
+            value *= factor(product.group(3), params)
+        elif product.group(2) == "/":
+            value /= factor(product.group(3), params)
+        total += sign * value
     return total
 
 
@@ -197,17 +205,30 @@ def deck_value(text, pattern, deck):
     return spice_number(values.pop())
 
 
+def clock_period():
+    """The replay's clock period, the tclk that the wakeup bench counts in."""
+    return replay_params(REPLAY.read_text())["tclk"]
+
+
+def deck_instant(text, name, deck):
+    """A let in the deck of the form 'let NAME = TIME + CYCLES * tclk - TIME', in seconds."""
+    formula = re.findall(rf"let {name} = (.+)", text)
+    if len(formula) != 1:
+        raise ValueError(f"{deck}: {name} found {len(formula)} times")
+    return evaluate(formula[0].replace(" ", ""), {"tclk": clock_period()})
+
+
 def wakeup_cases():
     """en and the tracking times of the wakeup bench's first wakes."""
     text = WAKEUP.read_text()
-    tracking = re.search(r"foreach tracking ([\d. ]+)\n", text)
-    formula = re.search(r"let t_open_case = (\S+) \+ \$tracking \* 1u", text)
-    if not tracking or not formula:
+    cycles = re.search(r"foreach cycles ([\d ]+)\n", text)
+    formula = re.search(r"let t_open_case = (\S+) \+ \$cycles \* tclk", text)
+    if not cycles or not formula:
         raise ValueError("wakeup.sp: first-wake cases not found")
     t_en = deck_value(text, r"alterparam t_en=(\S+)", "wakeup.sp")
     if spice_number(formula.group(1)) != t_en:
         raise ValueError("wakeup.sp: tracking is not counted from t_en")
-    return t_en, [float(value) * 1e-6 for value in tracking.group(1).split()]
+    return t_en, [int(value) * clock_period() for value in cycles.group(1).split()]
 
 
 @pytest.fixture(scope="module")
@@ -264,14 +285,18 @@ def test_wakeup_reads_before_the_events():
     text = WAKEUP.read_text()
     refresh_section = text[text.index("* refresh "):]
     t_refresh = deck_value(refresh_section, r"alterparam t_refresh=(\S+)", "wakeup.sp")
-    read = deck_value(refresh_section, r"vbg_refresh find v\(xdut\.vbg\) at=(\S+)", "wakeup.sp")
+    assert re.search(r"set refresh_open = \$&t_refresh_open\n", refresh_section)
+    assert re.search(r"vbg_refresh find v\(xdut\.vbg\) at=\$refresh_open\n", refresh_section)
+    read = deck_instant(refresh_section, "t_refresh_open", "wakeup.sp")
     replay = replay_refresh(REPLAY.read_text(), t_refresh)
     opening = t_refresh + next(time for _, time, level in replay["samp"] if level == 0)
     assert opening - 50 * NS <= read < opening
 
     reference = text[:text.index("foreach start")]
     t_open = deck_value(reference, r"alterparam t_open=(\S+)", "wakeup.sp")
-    read = deck_value(reference, r"vbg_settled find v\(xdut\.vbg\) at=(\S+)", "wakeup.sp")
+    assert re.search(r"set settled_at = \$&t_settled\n", reference)
+    assert re.search(r"vbg_settled find v\(xdut\.vbg\) at=\$settled_at\n", reference)
+    read = deck_instant(reference, "t_settled", "wakeup.sp")
     wake = replay_first_wake(REPLAY.read_text(), 8e-6, t_open)
     boost_end = t_open + next(time for label, time, level in wake["boost"] if level == 0)
     assert boost_end - 50 * NS <= read < boost_end
@@ -282,7 +307,8 @@ def test_wakeup_reads_before_the_events():
 def test_a_shifted_edge_is_found(rtl_tracking):
     t_en, _ = wakeup_cases()
     tracking, rtl = rtl_tracking[-EN_SKEW_NS]
-    shifted = REPLAY.read_text().replace("t_open+0.5u", "t_open+0.75u")
+    shifted = (REPLAY.read_text().replace("{t_open+tclk}", "{t_open+1.5*tclk}")
+               .replace("{t_open+tclk+edge}", "{t_open+1.5*tclk+edge}"))
     replay = replay_first_wake(shifted, t_en, t_en + round(tracking / 0.5e-6) * 0.5e-6)
     assert [found.split(":")[0] for found in differences(replay, rtl)] == ["core_on"]
 
@@ -296,7 +322,7 @@ def test_a_control_and_its_complement_must_agree():
 
 
 def test_a_garbled_replay_fails():
-    garbled = REPLAY.read_text().replace("{t_open+0.25u}", "{t_open+0.25q}")
+    garbled = REPLAY.read_text().replace("{t_open+tclk/2}", "{t_open+tclk/2q}")
     with pytest.raises(ValueError):
         replay_first_wake(garbled, 8e-6, 11e-6)
     with pytest.raises(ValueError):
