@@ -114,7 +114,7 @@ commit 9b12f3a, and for vddd_ramp, clock_stop and the fast corner at 3.0 V from
      - serious
      - The core stays on one clock after the switches open, on every sample.
      - cycle and the logic bench
-     - fixed in the logic. The order was read off the sequencer's outputs in a short d_cosim run while designing. The logic bench that will check it is not built yet (listed).
+     - fixed in the logic. The logic bench checks on every opening that the core stays on at least one clock past it, and the planted logic fault (``tests/cases/core_off_at_opening.patch``) is this same slip, caught by the row logic_bench.
    * - C3
      - The wake-up figure takes the held output as its own final value, so a sample of
        an unsettled core passes. One en phase cannot show both the longest wake and the
@@ -166,9 +166,13 @@ each row and in ``doc/mismatch.rst``.
        its RTL, so a change of the RTL's counts would go unseen.
      - serious
      - A test that runs the RTL in Icarus and compares the replay's instants.
-     - logic bench (not built)
-     - open, with the logic and flow work. The boost's end moved in both the RTL and the
-       replay by hand in this step.
+     - ``tests/test_sequence_replay.py``
+     - fixed. The test runs the RTL in Icarus and fails when the replay in
+       ``benches/sequence.inc`` differs from it: en to the opening with en just before and
+       just after a clock edge (the wakeup bench's 6 and 7 clocks, and the tracking of tc
+       and psrr), every core, switch, guard and boost edge of the first wake and of a timed
+       and a requested refresh, and the wakeup bench's two read instants. The replay counts
+       in clocks of ``tclk``, so the same bench runs a clock study.
    * - V4
      - No bench showed that every node but the hold node is driven in power-down.
      - serious
@@ -192,8 +196,13 @@ each row and in ``doc/mismatch.rst``.
        synthesised netlist can glitch.
      - moderate
      - Register every control.
-     - logic bench (not built)
-     - open, with the logic and flow work.
+     - row logic_bench
+     - fixed. Each control of the core, the switches, the guard and the boost is one flop,
+       set in reset and ANDed with en and por_n, so the first wake still starts from en.
+       The logic bench traces every control in a Yosys synthesis to exactly one flop, en and
+       por_n (the first RTL fails that for 8 outputs), and checks that no output moves
+       between its intended edges. The cycle bench at tt printed the same figures to the
+       last digit before and after (``signoff sim`` cycle at 7c77648 and on the registered RTL).
    * - V7
      - The average current counts the sequencer as drawing nothing.
      - moderate

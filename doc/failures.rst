@@ -202,6 +202,13 @@ Balance capacitor's top-plate tab
 Logic
 -----
 
+Decoded controls
+   In a generic Yosys synthesis of the first sequencer, boost came out of a cone of 12
+   flops (the count, the state and the first-wake flag), and every other control out of
+   two, so skew at a clock edge could pulse a switch or the core while holding. Each
+   control now comes from one flop, set in reset and ANDed with en and por_n, and the logic
+   bench traces every control in the synthesised netlist to exactly that flop, en and por_n.
+
 Unconstrained synchroniser input
    The first constraints bounded en, por_n and refresh_req with set_max_delay alone, and
    OpenSTA's check_setup reported the first flop of refresh_req's synchroniser as an
@@ -219,6 +226,11 @@ Sequencer current over its budget
 
 Simulation
 ----------
+
+No reset edge at time zero
+   A logic testbench that drove en and por_n low from time zero left ready unknown until
+   the first clock, because the asynchronous reset of the RTL's flops acts on an edge and
+   saw none. The logic testbenches now start en and por_n unknown and then drive them low.
 
 Power-down probes on nets the extraction renames
    The probe list was typed out from the schematics, so it named the core's inner nets
