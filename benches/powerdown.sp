@@ -45,7 +45,7 @@ Gdriven 0 driven_reference window_0 0 {probe_current}
 .tran 20n {probe_start+probe_windows*probe_period} 0 0.25u uic
 
 .control
-save v(por_n) v(ready) v(xdut.samp_hv) v(xdut.bias_ok) v(vddd) v(vdda) v(en)
+save v(por_n) v(ready) v(xdut.samp_hv) v(xdut.bias_ok) v(vddd) v(vdda) v(en) v(xdut.vhold)
 save v(floating_reference) v(driven_reference) $probe_marks $probe_nodes
 run
 let valid = 1
@@ -144,5 +144,18 @@ end
 if valid eq 1
   echo "undriven_nodes = $&undriven"
 end
+
+* what power-down leaves on the hold capacitor, for the datasheet
+let hold_at_off = -1
+let hold_at_end = -1
+meas tran hold_at_off find v(xdut.vhold) at=t_en_low
+let t_hold_end = t_end - 1u
+meas tran hold_at_end find v(xdut.vhold) at=t_hold_end
+let hold_off_v = hold_at_off
+let hold_end_v = hold_at_end
+let hold_after_us = (t_hold_end - t_en_low) * 1e6
+echo "hold_off_v = $&hold_off_v"
+echo "hold_end_v = $&hold_end_v"
+echo "hold_after_us = $&hold_after_us"
 .endc
 .end
