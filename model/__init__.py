@@ -1,0 +1,1 @@
+"""Peahold model on numpy and scipy."""

@@ -1,0 +1,38 @@
+Peahold model: the whole circuit in its tracking state, the transistor run that the model must meet
+.include spice/peahold.spice
+
+Vdda vdda_source 0 pwl(0 0 1u {vdd})
+Rdda vdda_source vdda 2
+Cdda vdda 0 100p
+Vddd vddd_source 0 pwl(0 0 1u {vddd})
+Rddd vddd_source vddd 2
+Cddd vddd 0 100p
+
+* A first wake held open: the core turns on at 4 us and the switches close with it, the
+* boost charges the hold capacitor and bypasses the filter until 9 us, and the core then
+* tracks through the filter. The sequencer's own timing plays no part in the held value.
+Vcore core_on 0 pwl(0 0 4u 0 4.005u {vddd})
+Vcoreb core_onb 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
+Vsamp samp 0 pwl(0 0 4u 0 4.005u {vddd})
+Vsampb sampb 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
+Vgopen gopen 0 pwl(0 0 4u 0 4.005u {vddd})
+Vgopenb gopenb 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
+Vboost boost 0 pwl(0 0 4u 0 4.005u {vddd} 9u {vddd} 9.005u 0)
+Vboostb boostb 0 pwl(0 {vddd} 4u {vddd} 4.005u 0 9u 0 9.005u {vddd})
+Vbufen bufen 0 {vddd}
+Vbufenb bufenb 0 0
+Cpor por_n 0 20f
+
+Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bufen bufenb
++ peahold
+Rload vref 0 1Meg
+Cload vref 0 5p
+
+.save v(vref) v(xdut.vhold) v(xdut.vbg)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10n 14u 0 50n uic
+wrdata whole.txt v(vref) v(xdut.vhold) v(xdut.vbg)
+.endc
+.end
