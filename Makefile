@@ -6,7 +6,7 @@ RTL := rtl/peahold_seq_cosim.sv rtl/peahold_seq.sv
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl netlist layout pex layout-png run check test signoff clean
+.PHONY: all rtl netlist layout pex layout-png run model check test signoff clean
 
 all: run
 
@@ -46,6 +46,11 @@ layout-png: layout
 # whole circuit at the typical corner
 run: rtl netlist
 	signoff sim $(CONFIG) cycle --corner tt
+
+# the model at every corner, and its plots for the datasheet
+model: netlist pex
+	signoff sim $(CONFIG) model --out build/model -j 2
+	python3 model/plots.py build/model/spec/model doc
 
 TESTS = python3 -m pytest -q tests
 
