@@ -204,6 +204,7 @@ def evaluate(folder, celsius, cells_text):
     figures["nf_tc_ppm"] = law.emission_tc * 1e6
     figures["ea_ev"] = law.gap
     figures["xti"] = law.xti
+    figures["diode_residual_pct"] = law.residual * 100
     figures["units_q1"] = core.q1_units
     figures["units_q2"] = core.q2_units
     figures["r1_over_r2"] = resistances["r1b"] / resistances["r2"]
