@@ -333,3 +333,27 @@ DC temperature sweep of the resized core
    resize, stalled in gmin stepping at the cold end once the load was degenerated. The
    trim was checked with the tc bench instead, which powers up from zero at each
    temperature (10.4, 28.5 and 4.9 ppm/C at tt, slow and fast).
+
+Model
+-----
+
+Diode law with a constant emission coefficient
+   A first fit of IS, NF, EA and XTI to one npn13G2 unit's current at five temperatures
+   left 2 % of the current unexplained, and the model's vbg came out 0.68 mV above the
+   core loop's at tt. The kit gives NF a temperature coefficient (tnf), and a
+   diode-connected unit's base current adds its own law. The fit now carries
+   n(T) = NF (1 + TNF (T - T0)), leaves 0.14 %, and the model meets the transistors
+   within 0.05 mV at every corner.
+
+Starved root of the core equations
+   With a positive amplifier offset the core's equations also have a root at starved
+   currents, where Q2's current is only the offset over R1b, and a root search bracketed
+   from near zero found no sign change for a 0.1 mV offset step. The search now starts
+   at the first decade of current above that root.
+
+Layout slip refused by the extraction
+   The first circuit fault for the model strapped one R2 unit in the layout alone, and
+   ``make pex`` stopped because signoff's extraction found the layout no longer matching
+   its schematic (R2 of 68.6 um against 78.4 um). A slip in the layout alone therefore
+   never reaches a bench. The fault now shorts the same unit in the generator as well, so
+   LVS passes and the extracted core carries the slip.

@@ -69,7 +69,8 @@ The extraction carries 2856 fF of wiring (signoff's figure in the same run).
 | vref outside its levels across a refresh | at most 0.5 mV | 0.392 mV | 0.384 mV | 0.381 mV | cycle |
 | Net step of vref across a refresh | at most 0.3 mV | 0.013 mV | 0.055 mV | 0.024 mV | cycle |
 | Noise on the hold node before an opening | at most 0.4 mV | 0.81 mV, missed | 0.62 mV, missed | 1.06 mV, missed | noise |
-| Model against transistors | at most 2 mV | not built | | | model |
+| Model against transistors | at most 2 mV | 0.044 mV | 0.026 mV | 0.016 mV | model |
+| Model's box TC in 1 C steps, -20 to 85 C | at most 60 ppm/C | 10.5 | 28.4 | 5.5 | model |
 | Stretch: box TC at tt | at most 30 ppm/C | 10.5 | | | tc |
 | Stretch: mismatch sigma | at most 5 mV | 3.97 mV | | | mismatch |
 
@@ -84,7 +85,10 @@ hold capacitor, with en just before and just after a clock edge. The noise figur
 estimate from .noise of the tracking state just before an opening, because ngspice has
 no periodic noise analysis. Mismatch reads 3.97 mV on the extracted core against
 3.84 mV on the schematic core at ab4c4a2. The extracted netlist numbers its devices anew,
-so the same seeds may draw other samples, but the cause was not traced further.
+so the same seeds may draw other samples, but the cause was not traced further. The two
+model rows come from `make model` at 1a2e544, not from that CI run, and the model's TC
+row is the project's own. The model fits its parameters to block runs at each corner and
+meets a run of the whole circuit in its tracking state (`doc/model.rst`).
 
 The core was resized for mismatch from a table of each block's share
 (`doc/mismatch.rst`): the npn array went from 16 and 128 to 64 and 512 units at half the
@@ -162,7 +166,8 @@ Commands
 
 `make` builds the RTL and runs the whole circuit at the typical corner (the cycle
 bench), printing its figures. `make layout` draws the core, and `make pex` extracts it
-and writes the netlist that the benches simulate. `make check` is the test command: it
+and writes the netlist that the benches simulate. `make model` runs the model at tt,
+slow and fast and draws its plots in `doc/`. `make check` is the test command: it
 builds all three, runs `signoff run` on each configuration in `signoff/` at the same
 time with the measurement code's tests beside them, prints each log, and then the open
 items of `signoff/pending`.
@@ -177,13 +182,14 @@ Both models configurations include `benches/peahold_benches.toml`, which lists t
 blocks, the drawn core, the simulator settings and the benches, so the crossings run the
 same benches as CI.
 
-Two planted faults are `[[fault]]` entries, each a patch that signoff applies to a copy
+Three planted faults are `[[fault]]` entries, each a patch that signoff applies to a copy
 of the project, and each must turn a passing check into a failing one.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/cases/q1_unit_on_q2.patch` | one Q1 unit of the npn array strapped to the c track, so a has 63 units and c 513 | lvs, in `signoff/pea_core.toml` |
 | `tests/cases/miller_cap_tenth.patch` | the amplifier's Miller capacitor given l=2.16u for 21.6u, a tenth of its 0.7 pF | core_stability at tt, slow and fast, in `signoff/peahold.toml` |
+| `tests/cases/r2_unit_strapped.patch` | one R2 unit strapped in the layout and shorted in the generator alike, so LVS passes and R2 has 7 units | model_tc at tt, slow and fast, in `signoff/peahold.toml` |
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice 45, Icarus Verilog 13, KLayout, the IHP SG13G2 kit in `$PDK_ROOT`,
@@ -224,3 +230,4 @@ Documents
 - `doc/design_review.rst`: the review of the plan, each case with its fix and status.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/mismatch.rst`: each block's share of the mismatch, the resize and the TC spread over 30 seeds.
+- `doc/model.rst`: the Python model, its equations, parameters, figures, yield and circuit fault.
