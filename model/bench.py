@@ -178,13 +178,13 @@ def evaluate(folder, celsius, cells_text):
         row = table(folder, f"hold_{point}.txt", ["offset", "leakage"])
         buffer_points[point] = float(row["offset"][0])
         leakage_points[point] = float(row["leakage"][0])
-    corners = sorted(offset_points)
+    ends = sorted(offset_points)
 
     def offset_at(t):
-        return float(np.polyval(np.polyfit(corners, [offset_points[k] for k in corners], 2), t))
+        return float(np.polyval(np.polyfit(ends, [offset_points[k] for k in ends], 2), t))
 
     def buffer_at(t):
-        return float(np.polyval(np.polyfit(corners, [buffer_points[k] for k in corners], 2), t))
+        return float(np.polyval(np.polyfit(ends, [buffer_points[k] for k in ends], 2), t))
 
     buffer_offset = value(folder, "hold_nominal.txt", "offset")
     leakage = value(folder, "hold_nominal.txt", "leakage")
@@ -232,7 +232,7 @@ def evaluate(folder, celsius, cells_text):
     figures["vref_model_v"] = vref_model
     figures["vref_transistor_v"] = vref_transistor
     figures["agree_mv"] = abs(vref_model - vref_transistor) * 1e3
-    figures["loop_agree_mv"] = max(abs(bandgap.solve(t, offset_points[t]).vbg - loop_points[t]) for t in corners) * 1e3
+    figures["loop_agree_mv"] = max(abs(bandgap.solve(t, offset_points[t]).vbg - loop_points[t]) for t in ends) * 1e3
 
     # fine temperature sweep
     nominal = np.array([bandgap.solve(t, offset_at(t)).vbg + buffer_at(t) for t in SWEEP])
