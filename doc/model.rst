@@ -265,3 +265,6 @@ patch applied printed:
      - 0.013 mV
 
 The held output stays inside the function window, so only a TC row sees the slip.
+signoff's own planting of the fault (``signoff run signoff/peahold.toml --only faults``
+at 0e4efc5, its fault run alone, since the clean run of every row was stopped) built the
+copy with ``make netlist pex`` and failed model_tc with the same 201.9 to 229.1 ppm/C.
