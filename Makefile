@@ -6,7 +6,7 @@ RTL := rtl/peahold_seq_cosim.sv rtl/peahold_seq.sv
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl netlist layout pex layout-png run flow check test signoff clean
+.PHONY: all rtl netlist layout pex layout-png run flow model check test signoff clean
 
 all: run
 
@@ -50,6 +50,11 @@ run: rtl netlist
 # the sequencer through the kit's OpenROAD flow, into build/flow
 flow:
 	python3 flow/flow.py
+
+# the model at every corner, and its plots for the datasheet
+model: netlist pex
+	signoff sim $(CONFIG) model --out build/model -j 2
+	python3 model/plots.py build/model/spec/model doc
 
 TESTS = python3 -m pytest -q tests
 
