@@ -6,7 +6,7 @@ RTL := rtl/peahold_seq_cosim.sv rtl/peahold_seq.sv
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl netlist layout pex layout-png run flow model check test signoff clean
+.PHONY: all rtl netlist layout pex layout-png run flow model plots check test signoff clean
 
 all: run
 
@@ -55,6 +55,10 @@ flow:
 model: netlist pex
 	signoff sim $(CONFIG) model --out build/model -j 2
 	python3 model/plots.py build/model/spec/model doc
+
+# the datasheet's plots of transistor runs, from the folders of the last make check
+plots:
+	python3 scripts/datasheet_plots.py build/signoff/peahold doc
 
 TESTS = python3 -m pytest -q tests
 

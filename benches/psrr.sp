@@ -30,6 +30,10 @@ meas tran vref_held avg v(vref) from=220u to=420u
 let psrr_db = 20 * log10(supply_pp / vref_pp)
 echo "vref_hold_v = $&vref_held"
 echo "psrr_db = $&psrr_db"
-wrdata psrr-wave.txt v(vdda) v(vref)
+
+* waveforms for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata psrr_wave.txt v(vdda) v(vref)
 .endc
 .end

@@ -65,6 +65,8 @@ foreach start 0 1.3
     echo "sample_error_mv = $&sample_error_mv"
 
     * waveforms for the datasheet
+    set wr_vecnames
+    set wr_singlescale
     wrdata wake_{$start}_{$cycles}.txt v(vref) v(xdut.vbg)
   end
 end

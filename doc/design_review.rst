@@ -228,9 +228,17 @@ each row and in ``doc/mismatch.rst``.
      - The npn array's mismatch is a PTAT error and spreads each part's TC (6.3 to
        45.5 ppm/C over 16 seeds).
      - moderate
-     - The resize halves the npn term. The model's yield is to cover it later.
+     - The resize halves the npn term. The model's yield covers each part's TC as well as
+       its level.
      - tc with 30 seeds at tt, run once outside CI
-     - recorded. 4.2 to 27.9 ppm/C over 30 seeds at tt, mean 10.1 ppm/C (doc/mismatch.rst). The model's yield is not built.
+     - fixed. 4.2 to 27.9 ppm/C over 30 seeds at tt, mean 10.1 ppm/C (doc/mismatch.rst).
+       The model draws the npn array's area error through the core equations at every
+       temperature over 10,000 parts, so each part's PTAT error moves its TC as well as its
+       level. At tt its box TC has mean 13.3 ppm/C and standard deviation 7.2 (largest
+       50.5), against the 30-seed record's 10.1 and 5.6. The model is somewhat wider, and
+       its level sigma (4.35 mV) is above the mismatch row's 3.97 mV, so it errs on the
+       safe side. Yield against 60 ppm/C is 100 % at tt and fast and 99.89 % at slow
+       (``make model`` at 1a2e544, doc/model.rst).
    * - W1
      - With 64 and 512 units c carries about 1.75 pF more than a, so at turn-on a leads b
        and the pair steers vbg high.

@@ -119,4 +119,5 @@ values in ``runs/tc_30_seeds_31be0b4.csv``).
 The nominal TC at tt on that commit is 11.3 ppm/C. Without mismatch the slow corner sits
 higher (28.5 ppm/C in a ``signoff sim`` tc run of the resized core before the hold
 filter), so a part there can come nearer the 60 ppm/C limit than these tt seeds show.
-The model's yield is to cover it.
+The model's yield covers it (doc/model.rst), with each part's TC drawn from its own
+npn error over 10,000 parts.

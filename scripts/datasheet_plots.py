@@ -9,29 +9,14 @@ import sys
 
 import matplotlib
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from model import wrdata  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 FIGURE = {"figsize": (5.0, 3.2), "dpi": 110}
-
-
-def read_wrdata(path, columns):
-    """Time and values of an ngspice wrdata file with one (time, value) pair a vector."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
-    if data.size == 0:
-        raise ValueError(f"{path}: empty")
-    if data.shape[1] != 2 * columns:
-        raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: not a number in the data")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise ValueError(f"{path}: time runs backwards")
-    return time, [data[:, 2 * index + 1] for index in range(columns)]
 
 
 def wakeup(run, out):
@@ -43,7 +28,9 @@ def wakeup(run, out):
     final = float(found[0])
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, **FIGURE)
     for start, colour in (("0", "tab:blue"), ("1.3", "tab:orange")):
-        time, (vref, vbg) = read_wrdata(os.path.join(folder, f"wake_{start}_6.txt"), 2)
+        wave = wrdata.read(os.path.join(folder, f"wake_{start}_6.txt"), ["v(vref)", "v(xdut.vbg)"],
+                           rising="time")
+        time, vref, vbg = wave["time"], wave["v(vref)"], wave["v(xdut.vbg)"]
         t_us = (time - 8e-6) * 1e6
         if start == "0":
             top.plot(t_us, vbg, lw=0.8, color="tab:gray", label="vbg")
@@ -64,8 +51,9 @@ def wakeup(run, out):
 
 
 def psrr(run, out):
-    path = os.path.join(run, "spec", "psrr", "tt", "psrr-wave.txt")
-    time, (vdda, vref) = read_wrdata(path, 2)
+    path = os.path.join(run, "spec", "psrr", "tt", "psrr_wave.txt")
+    wave = wrdata.read(path, ["v(vdda)", "v(vref)"], rising="time")
+    time, vdda, vref = wave["time"], wave["v(vdda)"], wave["v(vref)"]
     window = time >= 220e-6
     t_us = time[window] * 1e6
     fig, left = plt.subplots(**FIGURE)
