@@ -58,7 +58,7 @@ model: netlist pex
 
 # the datasheet's plots of transistor runs, from the folders of the last make check
 plots:
-	python3 scripts/datasheet_plots.py build/signoff/peahold doc
+	python3 scripts/datasheet_plots.py build/signoff/peahold --out doc
 
 TESTS = python3 -m pytest -q tests
 
