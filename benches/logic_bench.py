@@ -12,6 +12,7 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "peahold_seq.sv"
 TESTBENCHES = ["peahold_seq_tb", "peahold_seq_reset_tb"]
+STDCELL_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 # each of these must be one flop gated by en and por_n, so that no decode reaches it
 CONTROLS = ["core_on", "core_onb", "samp", "sampb", "gopen", "gopenb", "boost", "boostb"]
@@ -51,9 +52,21 @@ def testbench_failures(name, workdir):
     return failures
 
 
+def kit_cells():
+    """The stdcell Liberty, for the clock gate that the RTL takes from the kit in synthesis."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set")
+    liberty = pathlib.Path(pdk) / STDCELL_LIBERTY
+    if not liberty.is_file():
+        raise BenchError(f"{liberty} not found")
+    return liberty
+
+
 def netlist_module(workdir):
     netlist = workdir / "peahold_seq.json"
-    script = f"read_verilog -sv {RTL}; synth -top peahold_seq -flatten; write_json {netlist}"
+    script = (f"read_liberty -lib {kit_cells()}; read_verilog -sv {RTL}; "
+              f"synth -top peahold_seq -flatten; write_json {netlist}")
     run(["yosys", "-q", "-p", script], workdir)
     return json.loads(netlist.read_text())["modules"]["peahold_seq"]
 

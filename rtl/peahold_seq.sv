@@ -10,6 +10,13 @@
 // switches open. The boost, first wake only, also bypasses the hold path's noise filter, and
 // ends three clocks before the first opening so that its kick on the hold node settles
 // through the filter.
+//
+// The sequencer spends nearly all its time in HOLD, so its registers sit behind clock gates
+// to keep its current within budget. The request synchronizer's first two stages and the HOLD
+// count's lowest bit run on clk, the count's next bits on every second clock and its upper bits
+// on every eighth. The state, the controls and the rest run on a fourth clock that is open
+// outside HOLD, at the start and end of the count and on a request, so every output moves on
+// exactly the clock it would without gating.
 
 `default_nettype none
 
@@ -46,81 +53,144 @@ module peahold_seq #(
   } state_t;
 
   localparam int unsigned HoldCycles = Period - RefreshWake;
-  localparam int CountWidth = $clog2(Period + 1);
+  localparam int CountWidth = $clog2(HoldCycles);
+  localparam int unsigned StepSpan = FirstSettle > RefreshWake ? FirstSettle : RefreshWake;
+  localparam int StepWidth = $clog2(StepSpan > ReadyDelay ? StepSpan : ReadyDelay);
+  localparam logic [CountWidth-4:0] LastBlock = (CountWidth-3)'((HoldCycles - 1) >> 3);
+
+  // The control clock runs through HOLD's first eight clocks, where step counts on to ready,
+  // and hold_end reads the count's upper bits alone, so the terminal must start a block of eight.
+  if (ReadyDelay > 8) $error("ready falls outside the first eight clocks of HOLD");
+  if ((HoldCycles - 1) % 8 != 0) $error("the HOLD count's terminal is not on a block of eight");
 
   logic arst_n;
+  logic clk_half, clk_eighth, clk_control;
+  logic half_en, eighth_en, control_en;
   logic sync1, rst_n;
   state_t state, state_next;
-  logic [CountWidth-1:0] count, count_next;
+  logic [StepWidth-1:0] step, step_next;
+  logic hold_low;
+  logic [1:0] hold_mid;
+  logic [CountWidth-4:0] hold_high;
+  logic hold_end;
   logic core_q, samp_q, guard_q, boost_q;
-  logic [2:0] req_sync;
+  logic [1:0] req_sync;
+  logic req_last;
   logic req_rise;
 
-  // reset synchronizer
   assign arst_n = en & por_n;
 
-  always_ff @(posedge clk or negedge arst_n)
+  // clock gates
+  // Outside HOLD every gate is open. In HOLD the half gate opens when the count's bit 0 will
+  // carry, the eighth gate when bits 1 and 2 will, and the control gate in the count's first
+  // and last blocks of eight and while the synchronized request differs from req_last. Reset
+  // moves state, and so the enables, at any time, but every register behind a gate is then
+  // held in reset.
+  assign half_en    = state != HOLD || hold_low;
+  assign eighth_en  = state != HOLD || &hold_mid;
+  assign control_en = state != HOLD
+                      || hold_high == '0
+                      || hold_high == LastBlock
+                      || req_sync[1] != req_last;
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 half_gate (.CLK(clk), .GATE(half_en), .GCLK(clk_half));
+  sg13g2_lgcp_1 eighth_gate (.CLK(clk_half), .GATE(eighth_en), .GCLK(clk_eighth));
+  sg13g2_lgcp_1 control_gate (.CLK(clk), .GATE(control_en), .GCLK(clk_control));
+`else
+  logic half_open, eighth_open, control_open;
+
+  always_latch if (!clk) half_open = half_en;
+  always_latch if (!clk_half) eighth_open = eighth_en;
+  always_latch if (!clk) control_open = control_en;
+
+  assign clk_half    = clk & half_open;
+  assign clk_eighth  = clk_half & eighth_open;
+  assign clk_control = clk & control_open;
+`endif
+
+  // reset synchronizer
+  always_ff @(posedge clk_control or negedge arst_n)
     if (!arst_n) {rst_n, sync1} <= 2'b00;
     else         {rst_n, sync1} <= {sync1, 1'b1};
 
   // refresh request edge
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) req_sync <= 3'b000;
-    else        req_sync <= {req_sync[1:0], refresh_req};
+    if (!rst_n) req_sync <= 2'b00;
+    else        req_sync <= {req_sync[0], refresh_req};
 
-  assign req_rise = req_sync[1] & ~req_sync[2];
+  always_ff @(posedge clk_control or negedge rst_n)
+    if (!rst_n) req_last <= 1'b0;
+    else        req_last <= req_sync[1];
 
-  // state and count
+  assign req_rise = req_sync[1] & ~req_last;
+
+  // HOLD count
+  // It counts the clocks of HOLD from 0 and is cleared on every clock outside HOLD.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)             hold_low <= 1'b0;
+    else if (state != HOLD) hold_low <= 1'b0;
+    else                    hold_low <= ~hold_low;
+
+  always_ff @(posedge clk_half or negedge rst_n)
+    if (!rst_n)             hold_mid <= '0;
+    else if (state != HOLD) hold_mid <= '0;
+    else                    hold_mid <= hold_mid + 1'b1;
+
+  always_ff @(posedge clk_eighth or negedge rst_n)
+    if (!rst_n)             hold_high <= '0;
+    else if (state != HOLD) hold_high <= '0;
+    else                    hold_high <= hold_high + 1'b1;
+
+  assign hold_end = hold_high == LastBlock;
+
+  // state and step
   always_comb begin
     state_next = state;
-    count_next = count;
+    step_next  = step;
     case (state)
       OFF: begin
         state_next = WAKE;
-        count_next = CountWidth'(FirstSettle - SampleCycles - 2);
+        step_next  = StepWidth'(FirstSettle - SampleCycles - 2);
       end
       WAKE:
-        if (count == 0) begin
+        if (step == 0) begin
           state_next = SAMPLE;
-          count_next = CountWidth'(SampleCycles - 1);
+          step_next  = StepWidth'(SampleCycles - 1);
         end else begin
-          count_next = count - 1'b1;
+          step_next = step - 1'b1;
         end
       SAMPLE:
-        if (count == 0) begin
-          state_next = HOLD;
-          count_next = '0;
-        end else begin
-          count_next = count - 1'b1;
-        end
+        if (step == 0) state_next = HOLD;
+        else           step_next = step - 1'b1;
       HOLD:
-        if (count == CountWidth'(HoldCycles - 1) || req_rise) begin
+        if (hold_end || req_rise) begin
           state_next = WAKE;
-          count_next = CountWidth'(RefreshWake - SampleCycles - 1);
-        end else begin
-          count_next = count + 1'b1;
+          step_next  = StepWidth'(RefreshWake - SampleCycles - 1);
+        end else if (step != StepWidth'(ReadyDelay - 1)) begin
+          step_next = step + 1'b1;
         end
       default: begin
         state_next = OFF;
-        count_next = '0;
+        step_next  = '0;
       end
     endcase
   end
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk_control or negedge rst_n)
     if (!rst_n) begin
       state <= OFF;
-      count <= '0;
+      step  <= '0;
     end else begin
       state <= state_next;
-      count <= count_next;
+      step  <= step_next;
     end
 
   // registered controls
   // Reset sets them, so each control follows en through its AND gate on the first wake. When
   // en or por_n falls, the AND gate clears the control before the preset, which comes through
   // the synchronizer's clear, reaches the flop.
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk_control or negedge rst_n)
     if (!rst_n) begin
       core_q  <= 1'b1;
       samp_q  <= 1'b1;
@@ -129,19 +199,21 @@ module peahold_seq #(
       core_q  <= (state_next == WAKE) || (state_next == SAMPLE) || (state == SAMPLE);
       samp_q  <= (state_next == SAMPLE) || (samp_q && state_next != HOLD);
       boost_q <= boost_q && state_next != SAMPLE
-                 && !(state_next == WAKE && count_next < CountWidth'(BoostLead - SampleCycles));
+                 && !(state_next == WAKE && step_next < StepWidth'(BoostLead - SampleCycles));
     end
 
   // guard on the falling edge
-  always_ff @(negedge clk or negedge rst_n)
+  // clk_control falls only with clk after a rising edge that its gate passed, and the guard's
+  // input changes only on such an edge.
+  always_ff @(negedge clk_control or negedge rst_n)
     if (!rst_n) guard_q <= 1'b1;
-    else        guard_q <= samp_q || (state == WAKE && count == 0);
+    else        guard_q <= samp_q || (state == WAKE && step == 0);
 
   // ready after the first sample
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge clk_control or negedge rst_n)
     if (!rst_n)
       ready <= 1'b0;
-    else if (state == HOLD && count == CountWidth'(ReadyDelay - 1))
+    else if (state == HOLD && step == StepWidth'(ReadyDelay - 1))
       ready <= 1'b1;
 
   // controls
