@@ -11,6 +11,9 @@ module activity_tb;
   logic core_on, core_onb, samp, sampb, gopen, gopenb, boost, boostb, bufen, bufenb, ready;
   int samples = 0;
   int earlier;
+  int clocks = 0;
+  int opened_at = 0, opened_before = 0;
+  int half_edges = 0, eighth_edges = 0, control_edges = 0;
 
   peahold_seq dut (
       .clk        (clk),
@@ -33,7 +36,19 @@ module activity_tb;
   // 2 MHz
   always #250 clk = ~clk;
 
-  always @(negedge samp) samples++;
+  always @(posedge clk) clocks++;
+
+  always @(negedge samp) begin
+    samples++;
+    opened_before = opened_at;
+    opened_at = clocks;
+  end
+
+  // The gated clocks' edges, which flow.py compares between this netlist and the RTL, so that
+  // a gate that the zero-delay run passes or stops wrongly shows.
+  always @(posedge dut.clk_half) half_edges++;
+  always @(posedge dut.clk_eighth) eighth_edges++;
+  always @(posedge dut.clk_control) control_edges++;
 
   // The window runs from the end of the first sample to the same point of the next, so it holds
   // the HOLD count and one timed refresh and leaves out the first wake.
@@ -42,12 +57,19 @@ module activity_tb;
     #1000 en = 1'b1;
     @(negedge samp);
     #1 earlier = samples;
+    half_edges = 0;
+    eighth_edges = 0;
+    control_edges = 0;
     $dumpfile("activity.vcd");
     $dumpvars(0, dut);
     repeat (1000) @(posedge clk);
     #1 $dumpoff;
     $display("samples = %0d", samples - earlier);
+    $display("period = %0d", opened_at - opened_before);
     $display("ready = %b", ready);
+    $display("clk_half_edges = %0d", half_edges);
+    $display("clk_eighth_edges = %0d", eighth_edges);
+    $display("clk_control_edges = %0d", control_edges);
     $finish;
   end
 

@@ -19,13 +19,12 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
-# Liberty's fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-
-# The tree only has to balance a 2 MHz clock, and the smallest buffer takes a third off its
-# power, which matters against the sequencer's current budget.
-export CTS_BUF_LIST = sg13g2_buf_1
+# Clock tree on clk_control alone. clk, clk_half and clk_eighth drive few enough sinks to go
+# unbuffered, and a tree on clk would add delay buffers that run on every clock to match the
+# gated latencies. The smallest buffer and clusters of 8 (Liberty's fanout limit) serve a
+# 2 MHz clock.
+export CTS_ARGS = -clk_nets clk_control -sink_clustering_enable -sink_clustering_size 8 \
+  -distance_between_buffers 100 -buf_list sg13g2_buf_1 -repair_clock_nets -dont_use_dummy_load
 
 # tracks on the cells' grid
 export MAKE_TRACKS = $(FLOW_DIR)tracks.tcl
@@ -33,3 +32,5 @@ export FASTROUTE_TCL = $(FLOW_DIR)fastroute.tcl
 
 # no decap cells among the fillers
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+

@@ -23,9 +23,10 @@ class FlowError(Exception):
     pass
 
 
-def run(command, log, env=None):
+def run(command, log, env=None, cwd=None):
     with open(log, "w") as out:
-        status = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env).returncode
+        status = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, env=env,
+                                cwd=cwd).returncode
     if status != 0:
         tail = Path(log).read_text(errors="replace").splitlines()[-30:]
         raise FlowError(f"{command[0]} failed with status {status}, log {log}:\n" + "\n".join(tail))
@@ -52,6 +53,24 @@ def metric(path, name):
     return metrics[name]
 
 
+ACTIVITY = ["samples", "period", "ready", "clk_half_edges", "clk_eighth_edges", "clk_control_edges"]
+
+
+def activity(name, sources):
+    """The activity testbench on the given sources, writing BUILD/activity.vcd."""
+    image = BUILD / f"activity_{name}.vvp"
+    run(["iverilog", "-g2012", "-s", "activity_tb", "-o", str(image),
+         str(FLOW_DIR / "activity_tb.sv")] + [str(source) for source in sources],
+        BUILD / f"iverilog_{name}.log")
+    vcd = BUILD / "activity.vcd"
+    vcd.unlink(missing_ok=True)
+    log = BUILD / f"activity_{name}.log"
+    text = run(["vvp", "-n", str(image)], log, cwd=BUILD)
+    if not vcd.is_file():
+        raise FlowError(f"activity run on the {name} wrote no VCD")
+    return {key: int(value) for key, value in figures(text, ACTIVITY, log).items()}
+
+
 def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
@@ -68,16 +87,16 @@ def main():
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
          f"WORK_HOME={BUILD}", f"NUM_CORES={CORES}", "finish"], BUILD / "make.log")
 
-    # activity over one refresh period
-    run(["iverilog", "-g2012", "-o", str(BUILD / "activity.vvp"), str(FLOW_DIR / "activity_tb.sv"),
-         str(results / "6_final.v"), str(platform_dir / "verilog" / "sg13g2_stdcell.v")],
-        BUILD / "iverilog.log")
-    simulation = subprocess.run(["vvp", "-n", str(BUILD / "activity.vvp")], cwd=BUILD,
-                                capture_output=True, text=True)
-    if simulation.returncode != 0 or not re.search(r"^samples = 1$", simulation.stdout, re.M) \
-            or not re.search(r"^ready = 1$", simulation.stdout, re.M):
-        raise FlowError("activity run did not see exactly one refresh with ready high:\n"
-                        + simulation.stdout + simulation.stderr)
+    # activity over one refresh period, on the RTL and then on the routed netlist, whose VCD
+    # the power report reads
+    rtl = activity("rtl", sorted((ROOT / "rtl").glob("*.sv")))
+    netlist = activity("netlist", [results / "6_final.v",
+                                   platform_dir / "verilog" / "sg13g2_stdcell.v"])
+    if netlist != rtl:
+        raise FlowError(f"activity of the routed netlist {netlist} differs from the RTL's {rtl}")
+    if netlist["samples"] != 1 or netlist["period"] != 1000 or netlist["ready"] != 1:
+        raise FlowError("activity run did not see exactly one refresh, 1000 clocks after the "
+                        f"last, with ready high: {netlist}")
 
     # timing at each corner alone, power at typical
     libraries = {
