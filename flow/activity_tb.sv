@@ -1,4 +1,4 @@
-// Activity of the routed sequencer over one refresh period, for its power estimate
+// Activity of the sequencer over one refresh period, for its power estimate
 
 `timescale 1ns / 1ps
 
@@ -44,8 +44,9 @@ module activity_tb;
     opened_at = clocks;
   end
 
-  // The gated clocks' edges, which flow.py compares between this netlist and the RTL, so that
-  // a gate that the zero-delay run passes or stops wrongly shows.
+  // gated clocks' edges
+  // flow.py compares them between the routed netlist and the RTL, so that a gate that the
+  // zero-delay run opens or closes on the wrong clock shows.
   always @(posedge dut.clk_half) half_edges++;
   always @(posedge dut.clk_eighth) eighth_edges++;
   always @(posedge dut.clk_control) control_edges++;
