@@ -207,8 +207,12 @@ each row and in ``doc/mismatch.rst``.
      - The average current counts the sequencer as drawing nothing.
      - moderate
      - The routed sequencer's power from the flow, with a goal on the sum.
-     - flow bench (not built)
-     - open, with the logic and flow work.
+     - row sequencer_current (1.0 uA) and the goal total_current_ua (4.5 uA)
+     - fixed. The flow bench estimates the routed sequencer at 0.861 uA at 2 MHz from
+       OpenSTA's power report with a gate-level activity run over one period (flow bench at
+       15ace0c), after three clock gates took most flops off the clock in HOLD (2.99 uA
+       before). With the cycle bench's 3.52 uA the total is about 4.38 uA. The
+       sequencer's part is an estimate.
    * - V8
      - Each opening froze about 1.1 mV rms of the core's wideband noise on the hold
        capacitor.

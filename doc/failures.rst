@@ -218,11 +218,23 @@ Unconstrained synchroniser input
 
 Sequencer current over its budget
    The first routed sequencer, 23 registers on the 2 MHz clock, came out at an estimated
-   3.24 uA against its 1.0 uA budget (``flow/flow.py`` at bb1d435). The flow's clock tree of
-   sg13g2_buf_4 took 0.64 uA of it, and a tree of sg13g2_buf_1 brought the total to
-   2.99 uA (flow bench at f80c004). The registers take 2.39 uA, mostly the internal power
-   of their clock pins, so the budget needs the HOLD count off the full-rate clock. This
-   is open.
+   3.24 uA against its 1.0 uA budget (``flow/flow.py`` at bb1d435). A clock tree of
+   sg13g2_buf_1 in place of the flow's sg13g2_buf_4 brought it to 2.99 uA (flow bench at
+   f80c004), and the registered controls to 3.20 uA. The registers took 2.39 uA, about
+   0.09 uA each from the internal power of their clock pins, drawn whether or not their
+   data changes. Three clock gates now keep every flop but the request synchroniser and
+   the count's bit 0 off the clock for most of HOLD, and the estimate is 0.861 uA (flow
+   bench at 15ace0c).
+
+Clock tree on the free-running clock
+   With the gates in, the stock tree matched the gated clocks' latency with four delay
+   buffers and a register tree on the free-running clock, 0.44 uA. The tree is now built
+   on clk_control alone.
+
+Hold buffer on the count's fastest bit
+   Control flops read count bit 0 about 0.5 ns behind it, so the flow added a hold buffer
+   that switched on every clock (0.039 uA). The terminal count now reads the upper bits
+   only, and ready comes from the step count.
 
 Simulation
 ----------

@@ -159,21 +159,36 @@ stdcells' slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one cor
 OpenROAD session, with every cell and net delay derated by 5% early and late. It is the
 flow bench of `signoff/peahold.toml`, and `make flow` runs it alone in about a minute.
 
+The sequencer keeps most of its flops off the 2 MHz clock, because each flop draws about
+0.09 uA from its clock pin whether its data changes or not, and HOLD lasts 993 of every
+1000 clocks. Three of the kit's clock gates (sg13g2_lgcp_1) split the clock:
+
+| Clock | Flops | Passes an edge |
+|---|---|---|
+| clk | request synchroniser, count bit 0 | always |
+| clk_half | count bits 1 and 2 | outside HOLD, or count bit 0 high |
+| clk_eighth | count bits 3 to 9 | outside HOLD, or count bits 1 and 2 high |
+| clk_control | state, step count, control flops, guard, ready, reset synchroniser, last request | outside HOLD, in the first and last eight clocks of HOLD, or when the synchronised request differs from its last sample |
+
+Only flop outputs feed the gates' enables, and a request is seen on the same clock as
+with a free-running clock. The clock tree is built on clk_control alone with the smallest
+buffer. The flow script runs the activity testbench on the RTL and on the routed netlist
+and fails unless both show the same gated edge counts over one period.
+
 The clock is 500 ns. en, por_n and refresh_req have no clock relation, so their wires are
 bounded to 20 ns with no hold check, and every output must switch within 20 ns of its
 clock edge, far inside the half clock between the guard and the switches. The flow
-repairs both corners at once with a 0.1 ns hold margin. The clock tree is built from the
-smallest buffer, which brought the tree's current from 0.643 uA (the flow's own choice of
-buffers, `flow/flow.py` at bb1d435) to 0.431 uA. The figures below come from
-`signoff sim signoff/peahold.toml flow --corner tt` at f80c004.
+repairs both corners at once with a 0.1 ns hold margin. The figures below come from
+`signoff sim signoff/peahold.toml flow --corner tt` at 15ace0c.
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack, path delays and recovery included | 17.488 ns | 18.950 ns |
-| Worst hold slack, removal included | 0.317 ns | 0.135 ns |
+| Worst setup slack, path delays and recovery included | 18.661 ns | 19.447 ns |
+| Worst hold slack, removal included | 0.296 ns | 0.125 ns |
 
-The routed block has 171 cells (23 registers) in 2477 um2, with no violation left by the
-detailed router and no antenna violation. The flow's own KLayout DRC and LVS are not run.
+The routed block has 156 cells (27 flops and 3 clock gates) in 2506 um2, with no
+violation left by the detailed router and no antenna violation. The flow's own KLayout
+DRC and LVS are not run.
 
 The supply current at 2 MHz is an estimate from OpenSTA's power report at the typical
 Liberty corner (1.2 V, 25 C) with the routed parasitics. The activity comes from a
@@ -183,16 +198,14 @@ count and one timed refresh. Glitches are not counted.
 
 | Part | Current |
 |---|---|
-| Clock tree | 0.431 uA |
-| Registers | 2.385 uA |
-| Combinational | 0.154 uA |
-| Leakage | 0.024 uA |
-| Total | 2.994 uA |
+| Clock tree, gates included | 0.168 uA |
+| Registers | 0.620 uA |
+| Combinational | 0.049 uA |
+| Leakage | 0.025 uA |
+| Total | 0.861 uA |
 
-The current's budget is 1.0 uA. The registers take 2.385 uA, about 0.1 uA each, and most
-of a register's share is the internal power of its clock pin in the Liberty, drawn whether
-or not its data changes. Meeting the budget needs most registers off the 2 MHz clock
-during HOLD.
+The budget is 1.0 uA (row sequencer_current). Before the clock gates the same flow gave
+2.99 uA (flow bench at f80c004), with 2.39 uA in the registers.
 
 Ports
 -----
