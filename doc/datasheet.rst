@@ -77,6 +77,31 @@ Operating conditions
    * - Load on vref
      - 1 Mohm in parallel with 5 pF
 
+Supply current
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Current at tt, 2 MHz
+     - Source
+   * - Analog circuit, vdda and vddd, 1 Mohm load included, averaged over one 500 us period
+     - @@I_AVG@@
+     - transistors, extracted core (cycle bench)
+   * - Sequencer, routed, at 2 MHz
+     - @@I_SEQ@@
+     - estimate from the flow's power report (flow bench)
+   * - Total
+     - @@I_TOTAL@@
+     - sum of the two, against the plan's budget of 4.5 uA
+
+The analog figure is judged at tt, as the specification gives it. The same bench prints
+@@I_AVG_SLOW@@ at slow and @@I_AVG_FAST@@ at fast. The sequencer runs as RTL in the
+transistor benches and draws nothing there, so its share is the flow's estimate, with the
+activity of a gate-level run over one period. Of the analog current, about 1.16 uA is the
+load itself.
+
 Timing
 ------
 

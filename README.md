@@ -243,7 +243,7 @@ Both models configurations include `benches/peahold_benches.toml`, which lists t
 blocks, the drawn core, the simulator settings and the benches, so the crossings run the
 same benches as CI.
 
-Three planted faults are `[[fault]]` entries, each a patch that signoff applies to a copy
+Four planted faults are `[[fault]]` entries, each a patch that signoff applies to a copy
 of the project, and each must turn a passing check into a failing one.
 
 | Patch | Slip | Caught by |
@@ -251,6 +251,7 @@ of the project, and each must turn a passing check into a failing one.
 | `tests/cases/q1_unit_on_q2.patch` | one Q1 unit of the npn array strapped to the c track, so a has 63 units and c 513 | lvs, in `signoff/pea_core.toml` |
 | `tests/cases/miller_cap_tenth.patch` | the amplifier's Miller capacitor given l=2.16u for 21.6u, a tenth of its 0.7 pF | core_stability at tt, slow and fast, in `signoff/peahold.toml` |
 | `tests/cases/r2_unit_strapped.patch` | one R2 unit strapped in the layout and shorted in the generator alike, so LVS passes and R2 has 7 units | model_tc at tt, slow and fast, in `signoff/peahold.toml` |
+| `tests/cases/core_off_at_opening.patch` | the core's flop drops the sample term, so the core turns off on the same clock edge that opens the switches | logic_bench, in `signoff/peahold.toml` |
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice 45, Icarus Verilog 13, KLayout, the IHP SG13G2 kit in `$PDK_ROOT`,
@@ -289,6 +290,7 @@ machine's load moves the total by a few minutes.
 Documents
 ---------
 
+- `doc/datasheet.rst`: what an integrator reads, with ports, timing, every figure and the usage notes.
 - `doc/design_review.rst`: the review of the plan, each case with its fix and status.
 - `doc/failures.rst`: design failures met so far, with cause and fix.
 - `doc/mismatch.rst`: each block's share of the mismatch, the resize and the TC spread over 30 seeds.
