@@ -34,12 +34,13 @@ Results
 -------
 
 Every figure below comes from the `signoff run` of both configurations at commit
-94751e1, run by `.ci/run` on a clean clone, at the locked corners: tt (tt, 3.3 V, 27 C),
+2c79145, run by `.ci/run` on a clean clone, at the locked corners: tt (tt, 3.3 V, 27 C),
 slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The core is the drawn and
 extracted one in every bench, and the other blocks are their schematics with junction
 areas and estimated wire loads. The verdicts were SIGNOFF PASS for
-`signoff/pea_core.toml` and SIGNOFF OPEN for `signoff/peahold.toml`, where every item
-that failed stands on `signoff/pending`.
+`signoff/pea_core.toml` and SIGNOFF OPEN for `signoff/peahold.toml`, where the one item
+that failed, hold_noise, stands on `signoff/pending`. The datasheet,
+`doc/datasheet.rst`, gives the same figures for an integrator.
 
 | Drawn core | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -71,25 +72,31 @@ The extraction carries 2856 fF of wiring (signoff's figure in the same run).
 | Noise on the hold node before an opening | at most 0.4 mV | 0.81 mV, missed | 0.62 mV, missed | 1.06 mV, missed | noise |
 | Model against transistors | at most 2 mV | 0.044 mV | 0.026 mV | 0.016 mV | model |
 | Model's box TC in 1 C steps, -20 to 85 C | at most 60 ppm/C | 10.5 | 28.4 | 5.5 | model |
+| Failed checks of the sequencer's bench and reset test | 0 | 0 | | | logic |
+| Worst setup or hold slack of the routed sequencer, slow and fast Liberty, 5 % derate | at least 0 ns | 0.125 ns | | | flow |
+| Routing and antenna violations of the routed sequencer | 0 | 0 | | | flow |
+| Sequencer current at 2 MHz, estimate | at most 1.0 uA | 0.861 uA | | | flow |
+| Goal: average current plus the sequencer's | at most 4.5 uA | 4.38 uA | | | cycle, flow |
 | Stretch: box TC at tt | at most 30 ppm/C | 10.5 | | | tc |
 | Stretch: mismatch sigma | at most 5 mV | 3.97 mV | | | mismatch |
 
 The specification gives the TC and wake-up rows on the extracted core, and they are
 marked so. The other rows run the same extracted core. The average current is judged at
 tt only, and the slow and fast values in parentheses are printed by the same bench. It
-counts vdda and vddd of the transistors. The sequencer runs as RTL and draws nothing in
-the simulation. Its current is estimated from the routed netlist by the flow bench (see
-the sequencer's layout below), and no goal bounds the sum yet.
-The rows from the core error at every switch opening down are the project's own. The
+counts vdda and vddd of the transistors. The sequencer runs as RTL there and draws
+nothing, so its current is the flow bench's estimate from the routed netlist (see the
+sequencer's layout below), and the goal bounds the sum. The rows from the core error at
+every switch opening down are the project's own, except the locked logic rows. The
 wake-up figure is the worst of four first wakes, from an empty and from a stale 1.3 V
 hold capacitor, with en just before and just after a clock edge. The noise figure is an
 estimate from .noise of the tracking state just before an opening, because ngspice has
 no periodic noise analysis. Mismatch reads 3.97 mV on the extracted core against
 3.84 mV on the schematic core at ab4c4a2. The extracted netlist numbers its devices anew,
-so the same seeds may draw other samples, but the cause was not traced further. The two
-model rows come from `make model` at 1a2e544, not from that CI run, and the model's TC
-row is the project's own. The model fits its parameters to block runs at each corner and
-meets a run of the whole circuit in its tracking state (`doc/model.rst`).
+so the same seeds may draw other samples, but the cause was not traced further. The
+model fits its parameters to block runs at each corner and meets a run of the whole
+circuit in its tracking state in the same bench (`doc/model.rst`). The logic row counts
+the failed checks of a self-checking testbench against a reference model, an Icarus
+reset test from unknown state, and a trace of every control through a Yosys netlist.
 
 The core was resized for mismatch from a table of each block's share
 (`doc/mismatch.rst`): the npn array went from 16 and 128 to 64 and 512 units at half the
@@ -126,8 +133,8 @@ them in metal only.
 | input pair | two rows of four 56u/7u fingers, A B B A over B A A B, a dummy finger at each end of each row, n-well tie columns on tail at both ends and the centre, substrate ring |
 | joins | the blocks' Metal3 stubs face one channel of Metal4 lines (vss, c, b, a) |
 
-The core measures 535 by 215 um (115,070 um2, signoff's area figure in the CI run at
-94751e1). `make layout-png` draws the plot above. signoff's DRC runs the kit's KLayout decks and its
+The core measures 535 by 215 um (115,070 um2, signoff's area figure in the CI runs at
+94751e1 and 2c79145). `make layout-png` draws the plot above. signoff's DRC runs the kit's KLayout decks and its
 LVS matches Magic's extraction against `spice/pea_core.spice`.
 
 The extracted netlist that the benches simulate is signoff's own extraction (capacitance
@@ -263,19 +270,18 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 Run times
 ---------
 
-`.ci/run` on a clean clone took 26 min 48 s on 8 cores at commit 94751e1, 179 min of
-processor time. The two configurations run at the same time, with the tests beside
-them. `signoff run signoff/pea_core.toml` took about 6 min (DRC 16 s, LVS and extraction
-24 s, core_tc 213 to 257 s a corner, the layout fault 40 s). `signoff run
-signoff/peahold.toml` took 1498 s for its rows and 80 s for the circuit fault, and the
-tests took 427 s, most of it the power-down bench's own test. With 676 npn units every
-time step of the whole circuit is costly, and the extracted core costs more again: on
-the schematic core a core_tc run at tt took 92 s, and on the extracted core 123 s
-(doc/failures.rst, run time of the extracted core). Each bench's single runs took, with
-every core busy: cycle 390 to 398 s, tc 541 to 564 s, wakeup 411 to 445 s, droop 246 to
-252 s, powerdown 270 to 280 s, powerup 109 to 120 s for the 1 us ramp and 279 to 303 s
-for the 1 ms ramp, noise 44 s (358 s at slow, whose operating point falls back to a
-transient one), and a mismatch seed 63 to 113 s.
+`.ci/run` on a clean clone took 19 min 43 s on 8 cores at commit 2c79145. The two
+configurations run at the same time, with the tests beside them. `signoff run
+signoff/pea_core.toml` took about 4 min (DRC 10 s, extraction 14 s, LVS 15 s, core_tc
+181 s for its three corners, the layout fault 23 s). `signoff run signoff/peahold.toml`
+took 1018 s for its rows and 142 s for its three faults, and the tests took 250 s, most
+of it the power-down bench's own test. With 676 npn units every time step of the whole
+circuit is costly, and the extracted core costs more again: on the schematic core a
+core_tc run at tt took 92 s, and on the extracted core 123 s (doc/failures.rst, run time
+of the extracted core). The model bench takes about 2 min a corner, the flow bench about
+a minute and the logic bench 5 s. The run at 94751e1, before the model, the logic and
+the flow were added, took 26 min 48 s with the same analog benches. The cause of the
+difference was not traced.
 
 The benches that run the RTL take a 0.25 us maximum step, with a breakpoint 16 ns before
 every clock edge so that ngspice never steps back past the RTL's time (doc/failures.rst,
