@@ -77,6 +77,248 @@ Operating conditions
    * - Load on vref
      - 1 Mohm in parallel with 5 pF
 
+Characteristics
+---------------
+
+Every figure below comes from ``signoff run signoff/peahold.toml`` at commit 2c79145, run
+by ``.ci/run`` on a clean clone, at tt (tt, 3.3 V, 27 C), slow (ss, wcs passives and npn,
+3.0 V, -20 C) and fast (ff, bcs passives and npn, 3.6 V, 85 C), with vddd at 1.2, 1.08
+and 1.32 V. The source column says what was simulated. "Extracted core" means that the
+bench ran the drawn core's extraction (``build/pex/pea_core.spice``) with every other
+block as its schematic, junction areas and estimated wire loads included. The buffer's
+stability runs the buffer alone, so it is marked schematic. "Model" is the Python model
+with its parameters fitted to block runs at the same corner in the same bench, and
+"routed sequencer" is the kit's OpenROAD flow on the RTL. The current at slow and fast
+is printed by the same bench but judged at tt only, as the specification gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 13 10 10 10 12 8
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+     - Bench
+   * - Held output after the first, the timed and the requested sample
+     -
+     - 1.05 to 1.30 V
+     - 1.161 V
+     - 1.165 V
+     - 1.156 V
+     - extracted core
+     - cycle
+   * - Temperature coefficient, box method
+     - -20 to 85 C
+     - at most 60 ppm/C
+     - 10.5
+     - 27.8
+     - 5.2
+     - extracted core
+     - tc
+   * - Mismatch sigma of the output
+     - 27 C, 30 fixed seeds
+     - at most 10 mV
+     - 3.97 mV
+     -
+     -
+     - extracted core
+     - mismatch
+   * - Wake-up, en to vref within 1.2 mV of its final value
+     - hold capacitor empty or at 1.3 V, en on either side of a clock edge
+     - at most 5 us
+     - 2.91 us
+     - 3.60 us
+     - 3.39 us
+     - extracted core
+     - wakeup
+   * - Droop of the held output over one 500 us period
+     - 85 C
+     - at most 2 mV
+     - 0.006 mV
+     - 0.024 mV
+     - 0.019 mV
+     - extracted core
+     - droop
+   * - Supply rejection while holding
+     - 10 kHz on vdda
+     - at least 40 dB
+     - 55.4 dB
+     - 55.2 dB
+     - 55.5 dB
+     - extracted core
+     - psrr
+   * - Average supply current, 1 Mohm load included
+     - 500 us period, vdda and vddd
+     - at most 6 uA
+     - 3.52 uA
+     - (2.84 uA)
+     - (4.52 uA)
+     - extracted core
+     - cycle
+   * - Model against transistors on the held reference
+     - same corner
+     - at most 2 mV
+     - 0.044 mV
+     - 0.026 mV
+     - 0.016 mV
+     - model and extracted core
+     - model
+   * - Core loop phase margin, with and without the hold capacitor
+     -
+     - at least 45 deg
+     - 56.6 deg
+     - 59.9 deg
+     - 53.0 deg
+     - extracted core
+     - loop
+   * - Buffer phase margin into 1 Mohm and 5 pF, each bias mode
+     -
+     - at least 45 deg
+     - 65.1 deg
+     - 68.6 deg
+     - 59.4 deg
+     - schematic
+     - loop
+   * - Start-up of each self-biased block to within 1 %
+     - from its enable or supply ramp
+     - at most 2.5 us
+     - 1.20 us
+     - 1.60 us
+     - 1.19 us
+     - extracted core
+     - startup
+   * - Core error at every switch opening
+     - first wakes and a refresh
+     - at most 0.1 mV
+     - 0.006 mV
+     - 0.008 mV
+     - 0.008 mV
+     - extracted core
+     - wakeup
+   * - First sample after a vdda ramp with en high
+     - 1 us ramp
+     - at most 1.2 mV
+     - 0.003 mV
+     - 0.050 mV
+     - 0.018 mV
+     - extracted core
+     - powerup
+   * - First sample after a vdda ramp with en high
+     - 1 ms ramp
+     - at most 1.2 mV
+     - 0.156 mV
+     - 0.173 mV
+     - 0.165 mV
+     - extracted core
+     - powerup
+   * - Nets not driven in power-down, hold node excepted
+     - 1 nA of both signs against 30 Mohm
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+     - powerdown
+   * - vbg above its settled value after each core turn-on
+     - first wake and both refreshes
+     - at most 100 mV
+     - 40.6 mV
+     - 23.4 mV
+     - 90.3 mV
+     - extracted core
+     - cycle
+   * - vref outside its levels across a refresh
+     - timed and requested
+     - at most 0.5 mV
+     - 0.392 mV
+     - 0.384 mV
+     - 0.381 mV
+     - extracted core
+     - cycle
+   * - Net step of vref across a refresh
+     - timed and requested
+     - at most 0.3 mV
+     - 0.013 mV
+     - 0.055 mV
+     - 0.024 mV
+     - extracted core
+     - cycle
+   * - Noise on the hold node before an opening, estimate
+     - 10 Hz to 1 GHz, from .noise
+     - at most 0.4 mV
+     - 0.81 mV, missed
+     - 0.62 mV, missed
+     - 1.06 mV, missed
+     - extracted core
+     - noise
+   * - Box TC of the model's held reference
+     - 1 C steps, -20 to 85 C
+     - at most 60 ppm/C
+     - 10.5
+     - 28.4
+     - 5.5
+     - model
+     - model
+   * - Failed checks of the sequencer's testbench and reset test
+     - RTL
+     - 0
+     - 0
+     -
+     -
+     - RTL
+     - logic
+   * - Worst setup or hold slack of the routed sequencer
+     - slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 0.125 ns
+     -
+     -
+     - routed sequencer
+     - flow
+   * - Routing and antenna violations of the routed sequencer
+     -
+     - 0
+     - 0
+     -
+     -
+     - routed sequencer
+     - flow
+   * - Sequencer current at 2 MHz, estimate
+     - typical Liberty
+     - at most 1.0 uA
+     - 0.861 uA
+     -
+     -
+     - routed sequencer
+     - flow
+   * - Stretch: box TC at tt
+     -
+     - at most 30 ppm/C
+     - 10.5
+     -
+     -
+     - extracted core
+     - tc
+   * - Stretch: mismatch sigma
+     -
+     - at most 5 mV
+     - 3.97 mV
+     -
+     -
+     - extracted core
+     - mismatch
+
+The noise row is the project's own and stands unmet on ``signoff/pending``: each opening
+freezes about 0.8 mV rms of the core's noise at tt, so vref steps by about 1.15 mV rms
+from one refresh to the next (the model's 1000-period run below). Three attempts to filter
+it are recorded in ``runs/hold_noise_attempts.txt``. The core's own row, the box TC of
+the core loop alone on the extracted core, gave 10.4, 28.4 and 5.4 ppm/C in
+``signoff run signoff/pea_core.toml`` of the same CI run, with DRC and LVS clean.
+
 Supply current
 --------------
 
@@ -87,17 +329,17 @@ Supply current
      - Current at tt, 2 MHz
      - Source
    * - Analog circuit, vdda and vddd, 1 Mohm load included, averaged over one 500 us period
-     - @@I_AVG@@
+     - 3.52 uA
      - transistors, extracted core (cycle bench)
    * - Sequencer, routed, at 2 MHz
-     - @@I_SEQ@@
+     - 0.86 uA
      - estimate from the flow's power report (flow bench)
    * - Total
-     - @@I_TOTAL@@
+     - 4.38 uA
      - sum of the two, against the plan's budget of 4.5 uA
 
 The analog figure is judged at tt, as the specification gives it. The same bench prints
-@@I_AVG_SLOW@@ at slow and @@I_AVG_FAST@@ at fast. The sequencer runs as RTL in the
+2.84 uA at slow and 4.52 uA at fast. The sequencer runs as RTL in the
 transistor benches and draws nothing there, so its share is the flow's estimate, with the
 activity of a gate-level run over one period. Of the analog current, about 1.16 uA is the
 load itself.
@@ -194,7 +436,7 @@ it (3.91 us at the fast corner at 1.6 MHz).
 The whole-circuit benches (cycle, droop, power-up and power-down) were run at 2 MHz only.
 The refresh period is 1000 clocks, so a slower clock lengthens it and the droop over it
 grows in proportion (the droop row allows 2 mV over 500 us, and the droop bench shows
-@@DROOP@@ mV at the worst corner). The sequencer's own current grows in proportion to
+0.024 mV at the worst corner). The sequencer's own current grows in proportion to
 the clock.
 
 ready rises three clocks after the first sample, once vref is within the wake-up row's
@@ -207,8 +449,158 @@ turns on at 2 MHz). A request during a refresh is absorbed by it.
 In power-down (en low) the core, amplifier, buffer and switches are off, vref is pulled
 to vss, and every node but the hold capacitor is driven. The hold capacitor is left
 floating behind the open switches, with the guard tying the node between them to vref,
-so it keeps its last sample only as long as leakage allows. At the fast corner (85 C) it
-fell from 1.156 V to 0.388 V within 688 us of en falling (``signoff sim`` of the
-powerdown bench at the fast corner, at a5d2f63). The next first wake does not rely on it: the hold
+so it keeps its last sample only as long as leakage allows. In the powerdown bench of the
+CI run at 2c79145 it fell within 688 us of en falling from 1.160 to 0.557 V at tt, from
+1.165 to 0.666 V at slow and from 1.156 to 0.388 V at fast, with the bench's 1 nA probes
+on the nets around it. The next first wake does not rely on it, because the hold
 capacitor tracks the core from en, and the wake-up row is met from an empty and from a
 stale 1.3 V hold capacitor.
+
+The model
+---------
+
+The Python model (``model/``, described in ``doc/model.rst``) solves the core's own
+equations with every parameter taken from short block runs at the corner: a diode fit of
+one npn13G2 unit (IS with its temperature law and the emission coefficient), the unit
+counts and resistor strings read from the simulated netlist, the amplifier's offset and
+gain to vbg, the buffer's offset, the hold node's leakage and capacitance, and .noise of
+the core loop and the buffer. It agrees with a transistor run of the whole circuit in the
+same bench to within 0.044 mV (row model_agreement), and carries what the transistor
+benches cannot. The figures come from the model bench of the same CI run at 2c79145.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Held reference, model
+     - 1.16026 V
+     - 1.16443 V
+     - 1.15554 V
+   * - Box TC in 1 C steps, -20 to 85 C
+     - 10.5 ppm/C
+     - 28.4 ppm/C
+     - 5.5 ppm/C
+   * - Hold capacitance and kT/C
+     - 4.29 pF, 31 uV
+     - 4.69 pF, 27 uV
+     - 3.89 pF, 36 uV
+   * - Droop from the hold node's leakage over 500 us at 85 C
+     - 0.0005 mV
+     - below 0.0001 mV
+     - 0.0015 mV
+   * - Noise frozen at each opening, estimate
+     - 0.82 mV
+     - 0.61 mV
+     - 1.07 mV
+   * - Buffer noise at vref, estimate
+     - 0.18 mV
+     - 0.14 mV
+     - 0.21 mV
+   * - Step of vref from one refresh to the next over 1000 periods, rms and largest
+     - 1.15 / 4.54 mV
+     - 0.86 / 3.41 mV
+     - 1.51 / 5.96 mV
+   * - Mismatch sigma of the level
+     - 4.35 mV
+     - 3.89 mV
+     - 4.97 mV
+   * - Box TC over 10,000 parts with mismatch, mean / standard deviation / 99th percentile
+     - 13.3 / 7.2 / 35.1 ppm/C
+     - 28.6 / 10.3 / 53.3 ppm/C
+     - 10.5 / 5.4 / 28.2 ppm/C
+   * - Yield against 60 ppm/C
+     - 100 %
+     - 99.89 %
+     - 100 %
+   * - Yield of the level against 1.05 to 1.30 V, and of the 10 mV sigma row
+     - 100 %, 100 %
+     - 100 %, 100 %
+     - 100 %, 100 %
+
+The leakage droop is far below the droop bench's 0.006 to 0.024 mV, so most of what the
+droop bench shows is not leakage. The noise figures are estimates from .noise of a
+stationary state, because ngspice has no periodic noise analysis. The mismatch draws
+take the kit's figures for the npn array, the resistor strings, the amplifier and the
+buffer. The model's level sigma is above the mismatch row's 3.97 mV, and its TC spread
+a little wider than the 30-seed tc run at tt (4.2 to 27.9 ppm/C, mean 10.1, in
+``runs/tc_30_seeds_31be0b4.csv``), so the yields err on the safe side. The slow corner,
+whose nominal TC is the highest, is where parts come nearest the 60 ppm/C limit.
+
+The sequencer
+-------------
+
+The sequencer is synthesisable SystemVerilog on vddd (``rtl/peahold_seq.sv``), placed
+and routed by the kit's stock OpenROAD flow (``flow/flow.py``). Every control leaves one
+flop, set in reset and ANDed with en and the power-on reset, so no decoding glitch reaches
+a switch or the core, and power-down clears every control at once. Three clock gates keep
+every flop but the request synchroniser and the count's lowest bit off the clock for most
+of HOLD. The figures come from the flow bench of the CI run at 2c79145.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells and area
+     - 156 cells (27 flops, 3 clock gates), 2506 um2
+   * - Setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), 5 % derate
+     - 18.661 ns and 19.447 ns
+   * - Hold slack, slow and fast, 5 % derate
+     - 0.296 ns and 0.125 ns
+   * - Routing and antenna violations
+     - 0
+   * - Current at 2 MHz, estimate (clock tree, flops, logic, leakage)
+     - 0.861 uA (0.168, 0.620, 0.049, 0.025 uA)
+
+The current is an estimate from OpenSTA's power report at the typical Liberty corner
+(1.2 V, 25 C) with the routed parasitics and the activity of a gate-level run over one
+1000-clock period with no request. The flow's own DRC and LVS of the routed block were
+not run.
+
+Plots
+-----
+
+The held reference over temperature, from the model's 1 C sweep at each corner, with the
+transistor runs of the core loop at -20, 27 and 85 C on it (model bench at 2c79145):
+
+.. image:: model_vref_temperature.png
+
+The first wake at tt, from an empty and from a stale 1.3 V hold capacitor, with en just
+before a clock edge (wakeup bench at 2c79145). The boost ends at 1.5 us and the sample is
+taken at 3.0 us:
+
+.. image:: wakeup.png
+
+The mismatch of the held output over the 30 seeds of the mismatch row at tt (mismatch
+bench at 2c79145):
+
+.. image:: mismatch.png
+
+The model's spread of the level and of the box TC over 10,000 parts at tt, with the
+30-seed tc run on it:
+
+.. image:: model_mismatch.png
+
+The held value over 1000 refresh periods at tt, each opening freezing a fresh draw of the
+tracking state's noise, with droop between the openings (model bench at 2c79145):
+
+.. image:: model_refreshes.png
+
+The supply rejection while holding: a 20 mV peak-to-peak tone at 10 kHz on vdda and what
+reaches vref (psrr bench at tt, 2c79145):
+
+.. image:: psrr.png
+
+Layout
+------
+
+The core (the npn array, the resistor strings, the balance capacitor and the amplifier's
+input pair) is drawn by ``layout/pea_core.py`` in 535 by 215 um. The npn array is 24 by 24
+units in 3 by 3 tiles, Q1 at each tile's centre with Q2 around it and a ring of dummies.
+R1a and R1b are interleaved, and the input pair is drawn A B B A over B A A B with dummy
+fingers. The other blocks are schematics and are not drawn yet.
+
+.. image:: pea_core_layout.png
