@@ -1,22 +1,8 @@
-// Peahold sequencer. It wakes the bandgap core, tracks it onto the hold capacitor on the
-// first wake, samples it again every 1000 clock cycles or on a request, and keeps the core off
-// while the buffer holds. en or por_n low resets it at once, and a two-flop synchronizer
-// releases the reset on the clock. Each control of the core, switches, guard and boost is one
-// flop ANDed with en and por_n, set in reset so that the first wake starts from en, and no
-// decoding glitch reaches the analog side.
-//
-// Orderings on every sample. The guard opens half a clock before the switches close on a
-// refresh and closes half a clock after they open. The core stays on one clock after the
-// switches open. The boost, first wake only, also bypasses the hold path's noise filter, and
-// ends three clocks before the first opening so that its kick on the hold node settles
-// through the filter.
-//
-// The sequencer spends nearly all its time in HOLD, so its registers sit behind clock gates
-// to keep its current within budget. The request synchronizer's first two stages and the HOLD
-// count's lowest bit run on clk, the count's next bits on every second clock and its upper bits
-// on every eighth. The state, the controls and the rest run on a fourth clock that is open
-// outside HOLD, at the start and end of the count and on a request, so every output moves on
-// exactly the clock it would without gating.
+// Peahold sequencer. It tracks the bandgap core onto the hold capacitor from en on the first
+// wake, samples it again every 1000 clocks or on a request, and keeps the core off while the
+// buffer holds. en or por_n low resets it at once, and each control is one flop ANDed with
+// them, so no decoding glitch reaches the analog side. Clock gates keep most flops off clk
+// through HOLD, and every output still moves on exactly the clock it would without them.
 
 `default_nettype none
 
@@ -187,7 +173,11 @@ module peahold_seq #(
     end
 
   // registered controls
-  // Reset sets them, so each control follows en through its AND gate on the first wake. When
+  // The guard opens half a clock before the switches close on a refresh and closes half a
+  // clock after they open. The core stays on one clock after the switches open. The boost,
+  // first wake only, also bypasses the hold path's noise filter, and ends three clocks before
+  // the first opening so that its kick on the hold node settles through the filter.
+  // Reset sets the flops, so each control follows en through its AND gate on the first wake. When
   // en or por_n falls, the AND gate clears the control before the preset, which comes through
   // the synchronizer's clear, reaches the flop.
   always_ff @(posedge clk_control or negedge rst_n)
