@@ -232,7 +232,8 @@ def evaluate(folder, celsius, cells_text):
     figures["vref_model_v"] = vref_model
     figures["vref_transistor_v"] = vref_transistor
     figures["agree_mv"] = abs(vref_model - vref_transistor) * 1e3
-    figures["loop_agree_mv"] = max(abs(bandgap.solve(t, offset_points[t]).vbg - loop_points[t]) for t in ends) * 1e3
+    model_points = {t: bandgap.solve(t, offset_points[t]).vbg for t in ends}
+    figures["loop_agree_mv"] = hold.worst_gap(model_points, {t: loop_points[t] for t in ends}) * 1e3
 
     # fine temperature sweep
     nominal = np.array([bandgap.solve(t, offset_at(t)).vbg + buffer_at(t) for t in SWEEP])
@@ -250,7 +251,7 @@ def evaluate(folder, celsius, cells_text):
     # 1000 refresh periods
     periods = hold.refreshes(vref_model, hold_noise, hold.droop(leakage, capacitance, PERIOD), PERIODS, SEED)
     figures["step_rms_mv"] = float(np.sqrt(np.mean(periods.steps ** 2))) * 1e3
-    figures["step_max_mv"] = float(np.abs(periods.steps).max()) * 1e3
+    figures["step_max_mv"] = hold.largest_step(periods.steps) * 1e3
     figures["held_spread_mv"] = float(periods.held.max() - periods.held.min()) * 1e3
 
     # mismatch

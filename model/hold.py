@@ -35,3 +35,18 @@ def refreshes(level, noise_rms, droop_volts, periods, seed):
     before = held - droop_volts
     steps = held[1:] - before[:-1]
     return Refreshes(held, before, steps)
+
+
+def largest_step(steps):
+    """The largest refresh step of either sign."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.size == 0:
+        raise ValueError("no refresh steps")
+    return float(np.abs(steps).max())
+
+
+def worst_gap(model, transistors):
+    """The largest difference of either sign between the model and the transistors, point by point."""
+    if set(model) != set(transistors) or not model:
+        raise ValueError(f"model points {sorted(model)} against transistor points {sorted(transistors)}")
+    return max(abs(model[key] - transistors[key]) for key in model)

@@ -202,6 +202,33 @@ def test_refresh_noise_is_a_fresh_draw_each_period():
     assert np.array_equal(periods.held, again.held)
 
 
+@pytest.mark.parametrize("steps", [[0.1e-3, -0.4e-3, 0.2e-3], [0.2e-3, -0.4e-3, 0.1e-3],
+                                   [-0.1e-3, 0.4e-3, -0.2e-3]])
+def test_largest_step_of_either_sign_in_either_order(steps):
+    assert hold.largest_step(steps) == pytest.approx(0.4e-3)
+
+
+def test_no_steps_fail():
+    with pytest.raises(ValueError):
+        hold.largest_step([])
+
+
+@pytest.mark.parametrize("order", [[-20, 27, 85], [85, 27, -20]])
+def test_worst_gap_in_either_order(order):
+    model = {-20: 1.1600, 27: 1.1610, 85: 1.1590}
+    transistors = {-20: 1.1603, 27: 1.1609, 85: 1.1597}
+    gap = hold.worst_gap({t: model[t] for t in order}, {t: transistors[t] for t in order})
+    assert gap == pytest.approx(0.7e-3)
+    assert hold.worst_gap(transistors, model) == pytest.approx(0.7e-3)
+
+
+def test_worst_gap_needs_the_same_points():
+    with pytest.raises(ValueError):
+        hold.worst_gap({27: 1.16, 85: 1.16}, {27: 1.16})
+    with pytest.raises(ValueError):
+        hold.worst_gap({}, {})
+
+
 # spread
 
 def test_ptat_spread_reaches_the_tc_of_each_part():
