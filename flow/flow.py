@@ -12,7 +12,8 @@ from pathlib import Path
 
 FLOW_DIR = Path(__file__).resolve().parent
 ROOT = FLOW_DIR.parent
-BUILD = ROOT / "build" / "flow"
+# signoff's run folder when it runs the bench, so that every run works in its own folder
+BUILD = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "peahold_seq"
 VDD = 1.2
