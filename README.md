@@ -160,8 +160,8 @@ The sequencer's layout
 
 The sequencer is placed and routed by the kit's stock OpenROAD-flow-scripts in
 `$FLOW_HOME` (platform ihp-sg13g2). `flow/flow.py` runs the flow on every file in `rtl/`
-from `flow/config.mk` and `flow/peahold_seq.sdc` into `build/flow/`, starting afresh each
-time. It then times the routed layout with the flow's extracted parasitics at the
+from `flow/config.mk` and `flow/peahold_seq.sdc`, starting afresh each time, into
+`build/flow/` under `make flow` and into its run folder under signoff. It then times the routed layout with the flow's extracted parasitics at the
 stdcells' slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one corner to an
 OpenROAD session, with every cell and net delay derated by 5% early and late. It is the
 flow bench of `signoff/peahold.toml`, and `make flow` runs it alone in about a minute.
