@@ -11,16 +11,28 @@ Cddd vddd 0 100p
 * A first wake held open: the core turns on at 4 us and the switches close with it, the
 * boost charges the hold capacitor and bypasses the filter until 9 us, and the core then
 * tracks through the filter. The sequencer's own timing plays no part in the held value.
-Vcore core_on 0 pwl(0 0 4u 0 4.005u {vddd})
-Vcoreb core_onb 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
-Vsamp samp 0 pwl(0 0 4u 0 4.005u {vddd})
-Vsampb sampb 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
-Vgopen gopen 0 pwl(0 0 4u 0 4.005u {vddd})
-Vgopenb gopenb 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
-Vboost boost 0 pwl(0 0 4u 0 4.005u {vddd} 9u {vddd} 9.005u 0)
-Vboostb boostb 0 pwl(0 {vddd} 4u {vddd} 4.005u 0 9u 0 9.005u {vddd})
-Vbufen bufen 0 {vddd}
-Vbufenb bufenb 0 0
+Vcore core_on_s 0 pwl(0 0 4u 0 4.005u {vddd})
+Vcoreb core_onb_s 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
+Vsamp samp_s 0 pwl(0 0 4u 0 4.005u {vddd})
+Vsampb sampb_s 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
+Vgopen gopen_s 0 pwl(0 0 4u 0 4.005u {vddd})
+Vgopenb gopenb_s 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
+Vboost boost_s 0 pwl(0 0 4u 0 4.005u {vddd} 9u {vddd} 9.005u 0)
+Vboostb boostb_s 0 pwl(0 {vddd} 4u {vddd} 4.005u 0 9u 0 9.005u {vddd})
+Vbufen bufen_s 0 {vddd}
+Vbufenb bufenb_s 0 0
+
+* logic output drive, about 2 kohm a cell
+Rcore core_on_s core_on 2k
+Rcoreb core_onb_s core_onb 2k
+Rsamp samp_s samp 2k
+Rsampb sampb_s sampb 2k
+Rgopen gopen_s gopen 2k
+Rgopenb gopenb_s gopenb 2k
+Rboost boost_s boost 2k
+Rboostb boostb_s boostb 2k
+Rbufen bufen_s bufen 2k
+Rbufenb bufenb_s bufenb 2k
 Cpor por_n 0 20f
 
 Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bufen bufenb
