@@ -376,6 +376,23 @@ DC temperature sweep of the resized core
    trim was checked with the tc bench instead, which powers up from zero at each
    temperature (10.4, 28.5 and 4.9 ppm/C at tt, slow and fast).
 
+Wake-up reference at another clock
+   The wakeup bench read its settled reference at a fixed 46.49 us, just before the boost
+   ends at 2 MHz. With the replay moved to 1.6 MHz the boost ends at 46.13 us, so the
+   reference was read inside the boost-end kick and every first wake showed 0.08 mV of
+   false error at the slow corner. The reference is now read three clocks of tclk before
+   its opening, which is the same 46.49 us at 2 MHz.
+
+Waveform file names in the control language
+   ``wrdata wake-$start-$tracking.txt`` stopped the wakeup bench, because ngspice reads a
+   hyphen and a dot as part of a variable's name. The names are now built with braces,
+   ``wake_{$start}_{$cycles}.txt``.
+
+Hold node read at the last time point
+   The power-down bench's first reading of the hold node at the end of the run failed as
+   out of interval, since the last time point lies a rounding step past the run's own
+   end, and a failed measure would have voided the run. It is read 1 us before the end.
+
 Model
 -----
 
