@@ -389,9 +389,9 @@ Waveform file names in the control language
    ``wake_{$start}_{$cycles}.txt``.
 
 Hold node read at the last time point
-   The power-down bench's first reading of the hold node at the end of the run failed as
-   out of interval, since the last time point lies a rounding step past the run's own
-   end, and a failed measure would have voided the run. It is read 1 us before the end.
+   The power-down bench's first reading of the hold node, a measure at the run's last
+   time point, failed in ngspice as out of interval, and a failed measure that other
+   lines use voids the run. The hold node is now read 1 us before the end.
 
 Model
 -----
