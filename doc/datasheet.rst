@@ -449,12 +449,14 @@ turns on at 2 MHz). A request during a refresh is absorbed by it.
 In power-down (en low) the core, amplifier, buffer and switches are off, vref is pulled
 to vss, and every node but the hold capacitor is driven. The hold capacitor is left
 floating behind the open switches, with the guard tying the node between them to vref,
-so it keeps its last sample only as long as leakage allows. In the powerdown bench of the
-CI run at 2c79145 it fell within 688 us of en falling from 1.160 to 0.557 V at tt, from
-1.165 to 0.666 V at slow and from 1.156 to 0.388 V at fast, with the bench's 1 nA probes
-on the nets around it. The next first wake does not rely on it, because the hold
-capacitor tracks the core from en, and the wake-up row is met from an empty and from a
-stale 1.3 V hold capacitor.
+so it does not keep its last sample. At the fast corner it fell from 1.156 V to 0.60 V
+within 1 us of en falling and then slowly, to 0.50 V at 20 us and 0.388 V at 688 us (a
+run of the powerdown bench's deck at the fast corner at a5d2f63 with the hold node
+written out). The cause of the fast first step was not traced. At 688 us the powerdown
+bench of the CI run at 2c79145 read 0.557 V at tt, 0.666 V at slow and 0.388 V at fast,
+with its 1 nA probes on the nets around the hold node. The next first wake does not rely
+on it, because the hold capacitor tracks the core from en, and the wake-up row is met
+from an empty and from a stale 1.3 V hold capacitor.
 
 The model
 ---------
