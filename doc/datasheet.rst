@@ -89,7 +89,8 @@ block as its schematic, junction areas and estimated wire loads included. The bu
 stability runs the buffer alone, so it is marked schematic. "Model" is the Python model
 with its parameters fitted to block runs at the same corner in the same bench, and
 "routed sequencer" is the kit's OpenROAD flow on the RTL. The current at slow and fast
-is printed by the same bench but judged at tt only, as the specification gives it.
+is printed by the same bench but judged at tt only, as the specification gives it. The CI
+run at a4eac5b printed every figure of this table the same.
 
 .. list-table::
    :header-rows: 1

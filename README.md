@@ -270,7 +270,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 Run times
 ---------
 
-`.ci/run` on a clean clone took 19 min 43 s on 8 cores at commit 2c79145. The two
+`.ci/run` on a clean clone took 19 min 43 s on 8 cores at commit 2c79145, and 19 min 10 s
+at a4eac5b after the review's mends (the flow bench in its run folder, the model's
+whole-circuit run through the logic's 2 kohm, tested worst-picks), with every figure the
+same. The two
 configurations run at the same time, with the tests beside them. `signoff run
 signoff/pea_core.toml` took about 4 min (DRC 10 s, extraction 14 s, LVS 15 s, core_tc
 181 s for its three corners, the layout fault 23 s). `signoff run signoff/peahold.toml`
