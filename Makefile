@@ -44,7 +44,7 @@ layout-png: layout
 	$(KLAYOUT) -r layout/plot.py
 
 # whole circuit at the typical corner
-run: rtl netlist
+run: rtl netlist pex
 	signoff sim $(CONFIG) cycle --corner tt
 
 # the sequencer through the kit's OpenROAD flow, into build/flow

@@ -43,6 +43,14 @@ Vbuf_in buf_in 0 1.15
 .control
 save all
 
+* input pair's headroom, the smaller of its two source-drain voltages
+op
+let pair_a = v(tail) - v(dp)
+let pair_b = v(tail) - v(dn)
+let pair_vds_v = (pair_a + pair_b - abs(pair_a - pair_b)) / 2
+echo "pair_vds_v = $&pair_vds_v"
+destroy all
+
 * core loop: two runs, voltage then current injection
 foreach hold_case 0 1 2
   alterparam hold=1

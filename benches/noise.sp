@@ -12,11 +12,16 @@ Vddd vddd_source 0 {vddd}
 Rddd vddd_source vddd 2
 Cddd vddd 0 100p
 
-* controls as the sequencer leaves them in the last clock before an opening
-* The operating point is then the tracking state: core on, switches closed, guard open,
-* buffer on. The boost, which also bypasses the noise filter, has ended by then on the
-* first wake and never runs on a refresh, so boost_level is 0 for both openings.
+* controls while the core tracks onto the hold capacitor
+* With boost_level 0 this is the last clock before every opening: core on, switches
+* closed, guard open, buffer on, hold filter in. With boost_level 1 it is the first wake
+* before the boost ends, with the filter bypassed.
 .param boost_level=0
+
+* the sequencer's clock and the clocks from the boost's end to the first opening
+.param tclk=0.5u boost_lead=2
+.csparam tclk={tclk}
+.csparam boost_lead={boost_lead}
 Vcore core_on 0 {vddd}
 Vcoreb core_onb 0 0
 Vsamp samp 0 {vddd}
@@ -39,63 +44,62 @@ Cload vref 0 5p
 .nodeset v(xdut.xcore.a)=0.62 v(xdut.xcore.b)=0.62 v(xdut.xcore.c)=0.56 v(xdut.xcore.top)=0.88
 .nodeset v(xdut.tail)=1.33 v(xdut.dp)=0.9 v(xdut.dn)=0.9
 
-* The figures stay at -1 unless an analysis completes, and only positive finite ones
-* are printed. Each run's plots are destroyed after it, so a failed run cannot read
-* the last one's. A separate operating point checks that the core is up and the hold
-* node tracks it. The filter resistor's density at 100 kHz shows that rppd makes noise.
+* A refresh freezes the stationary noise of the tracking state behind the hold filter.
+* The first wake freezes what is left of the boost state's noise after boost_lead clocks
+* behind the filter, plus what the filter lets in over that time, which
+* benches/noise_budget.py works out from both runs and the filter's own noise spectrum.
+* Each run's integrated noise is written for the per-device budget. The figures stay at
+* -1 unless an analysis completes, and each run's plots are destroyed after it. A separate
+* operating point checks that the core is up and the hold node tracks it.
 .control
+set filetype=ascii
 setplot const
-let hold_first_mv = -1
 let hold_refresh_mv = -1
+let boost_mv = -1
 let filter_density_nv = -1
-let tracking_mv = 1e3
-let core_up = 0
+let tracking_mv = 0
+let core_up = 1
+let lead = tclk * boost_lead * 1e6
+echo "boost_lead_us = $&lead"
 
-* first wake
-alterparam boost_level=0
-reset
-op
-set operating = $curplot
-let error_mv = abs(v(xdut.vhold) - v(xdut.vbg)) * 1e3
-let up = (v(xdut.vbg) gt 1.0) & (v(xdut.vbg) lt 1.4)
-noise v(xdut.vhold) Vdda dec 20 10 1g 1
-set integrated = $curplot
-let total_mv = onoise_total * 1e3
-setplot previous
-set spectral = $curplot
-let density = onoise_n.xdut.xsh.xrfilter.nr1[80] * 1e9
-setplot const
-let hold_first_mv = {$integrated}.total_mv
-let filter_density_nv = {$spectral}.density
-let tracking_mv = {$operating}.error_mv
-let core_up = {$operating}.up
-destroy all
-
-* refresh
-alterparam boost_level=0
-reset
-op
-set operating = $curplot
-let error_mv = abs(v(xdut.vhold) - v(xdut.vbg)) * 1e3
-let up = (v(xdut.vbg) gt 1.0) & (v(xdut.vbg) lt 1.4)
-noise v(xdut.vhold) Vdda dec 20 10 1g 1
-set integrated = $curplot
-let total_mv = onoise_total * 1e3
-setplot const
-let hold_refresh_mv = {$integrated}.total_mv
-let tracking_mv = max(tracking_mv, {$operating}.error_mv)
-let core_up = core_up & {$operating}.up
-destroy all
-
-setplot const
-let worst = hold_first_mv
-if hold_refresh_mv < worst
-  let worst = hold_refresh_mv
+foreach level 0 1
+  if $level = 0
+    set case = refresh
+  else
+    set case = boost
+  end
+  alterparam boost_level=$level
+  reset
+  op
+  set operating = $curplot
+  let error_mv = abs(v(xdut.vhold) - v(xdut.vbg)) * 1e3
+  let up = (v(xdut.vbg) gt 1.0) & (v(xdut.vbg) lt 1.4)
+  noise v(xdut.vhold) Vdda dec 20 10 1g 1
+  set integrated = $curplot
+  let total_mv = onoise_total * 1e3
+  write noise_{$case}.raw all
+  setplot previous
+  set spectral = $curplot
+  let density = onoise_n.xdut.xsh.xrfilter.nr1 * 1e9
+  wrdata noise_{$case}_filter.txt density
+  setplot const
+  let tracking_mv = max(tracking_mv, {$operating}.error_mv)
+  let core_up = core_up & {$operating}.up
+  if $level = 0
+    let hold_refresh_mv = {$integrated}.total_mv
+    let filter_density_nv = {$spectral}.density[80]
+  else
+    let boost_mv = {$integrated}.total_mv
+  end
+  destroy all
 end
-let valid = (worst gt 0) & (worst lt 1e3) & (filter_density_nv gt 0) & (filter_density_nv lt 1e3)
+
+setplot const
+let valid = (hold_refresh_mv gt 0) & (hold_refresh_mv lt 1e3) & (boost_mv gt 0) & (boost_mv lt 1e3)
+let valid = valid & (filter_density_nv gt 0) & (filter_density_nv lt 1e3)
 if valid & core_up & (tracking_mv lt 1)
-  echo "hold_noise_mv = $&hold_first_mv"
   echo "hold_noise_mv = $&hold_refresh_mv"
+  echo "boost_noise_mv = $&boost_mv"
   echo "filter_density_nv = $&filter_density_nv"
 else
   echo "noise: an analysis failed, or the core was not up and tracking"

@@ -17,13 +17,13 @@ Rload vref 0 1Meg
 Cload vref 0 5p
 
 * The final value comes from the same circuit left tracking for 40 us before its
-* sample. Its settled core is read three clocks before that sample, just before the boost
+* sample. Its settled core is read two clocks before that sample, just before the boost
 * ends, ahead of the kick that the end of the boost leaves on the hold node. en just
 * before a clock edge gives 6 clocks of tracking (3.0 us at 2 MHz), en just after one
 * gives 7. Each wake prints the core's error at the switch opening as well. The replay
 * counts in clocks of tclk, so a clock study runs this bench with --at tclk=...
 * saved vectors, as a card: reset drops a save command
-.save v(vref) v(xdut.vbg)
+.save v(vref) v(xdut.vbg) v(xdut.tail) v(xdut.dp) v(xdut.dn)
 .csparam tclk={tclk}
 .control
 
@@ -33,10 +33,14 @@ alterparam t_open=48u
 alterparam vhold_start=0
 reset
 tran 10n 63u 0 50n uic
-let t_settled = 48u - 3 * tclk - 10n
+let t_settled = 48u - 2 * tclk - 10n
 set settled_at = $&t_settled
 meas tran vbg_settled find v(xdut.vbg) at=$settled_at
 meas tran vref_final find v(vref) at=63u
+meas tran pair_a find v(xdut.tail,xdut.dp) at=$settled_at
+meas tran pair_b find v(xdut.tail,xdut.dn) at=$settled_at
+let pair_vds_v = (pair_a + pair_b - abs(pair_a - pair_b)) / 2
+echo "pair_vds_v = $&pair_vds_v"
 echo "vref_final_v = $&vref_final"
 set final = $&vref_final
 set settled = $&vbg_settled

@@ -24,6 +24,7 @@ LIMITS = ROOT / "signoff" / "peahold.limits.toml"
 UNIT_COLUMNS = {(4.0, 9.8): "core_ohms", (4.0, 117.0): "divider_ohms"}
 
 PERIOD = 500e-6
+CLOSED = 2 * 0.5e-6
 PERIODS = 1000
 PARTS = 10000
 SEED = 1
@@ -190,6 +191,8 @@ def evaluate(folder, celsius, cells_text):
     leakage = value(folder, "hold_nominal.txt", "leakage")
     capacitance = value(folder, "hold_capacitance.txt", "capacitance")
     hold_noise = value(folder, "loop_noise.txt", "onoise_total")
+    filter_table = wrdata.read(folder / "loop_filter.txt", ["frequency", "filter_density"], rising="frequency",
+                               min_rows=100)
     buffer_noise = value(folder, "hold_noise.txt", "onoise_total")
     for name, number in (("hold capacitance", capacitance), ("hold noise", hold_noise), ("buffer noise", buffer_noise)):
         if not number > 0:
@@ -249,7 +252,11 @@ def evaluate(folder, celsius, cells_text):
     figures["buffer_noise_estimate_mv"] = buffer_noise * 1e3
 
     # 1000 refresh periods
-    periods = hold.refreshes(vref_model, hold_noise, hold.droop(leakage, capacitance, PERIOD), PERIODS, SEED)
+    tau = hold.filter_tau(filter_table["frequency"], filter_table["filter_density"])
+    kept = float(np.exp(-CLOSED / tau))
+    figures["filter_tau_us"] = tau * 1e6
+    figures["refresh_kept"] = kept
+    periods = hold.refreshes(vref_model, hold_noise, hold.droop(leakage, capacitance, PERIOD), PERIODS, SEED, kept)
     figures["step_rms_mv"] = float(np.sqrt(np.mean(periods.steps ** 2))) * 1e3
     figures["step_max_mv"] = hold.largest_step(periods.steps) * 1e3
     figures["held_spread_mv"] = float(periods.held.max() - periods.held.min()) * 1e3

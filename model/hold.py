@@ -28,10 +28,41 @@ class Refreshes:
     steps: np.ndarray
 
 
-def refreshes(level, noise_rms, droop_volts, periods, seed):
-    """Held value after each opening and just before the next, each opening a fresh noise draw."""
+def filter_tau(frequencies, densities):
+    """Time constant of the hold filter, from its own noise density at the hold node.
+
+    The density is flat below the filter's pole and falls as one pole above it, so the pole
+    is where it has fallen by 3 dB from its value at 1 kHz.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    low = np.flatnonzero(frequencies >= 1e3)
+    if low.size == 0 or densities[low[0]] <= 0:
+        raise ValueError("no filter density at 1 kHz")
+    corner = densities[low[0]] / np.sqrt(2)
+    for index in range(low[0], len(frequencies) - 1):
+        if densities[index] >= corner > densities[index + 1]:
+            part = np.log(densities[index] / corner) / np.log(densities[index] / densities[index + 1])
+            pole = frequencies[index] * (frequencies[index + 1] / frequencies[index]) ** part
+            return float(1 / (2 * np.pi * pole))
+    raise ValueError("the filter's density never falls by 3 dB")
+
+
+def refreshes(level, noise_rms, droop_volts, periods, seed, kept=0.0):
+    """Held value after each opening and just before the next.
+
+    The switches close for too short a time to settle fully, so each opening keeps the
+    fraction kept of the drooped old value and takes the rest from the core, with noise
+    drawn so that the held value's own spread stays noise_rms.
+    """
+    if not 0 <= kept < 1:
+        raise ValueError(f"kept fraction {kept}")
     draws = np.random.default_rng(seed).normal(0.0, noise_rms, periods)
-    held = level + draws
+    held = np.empty(periods)
+    held[0] = level + draws[0]
+    fresh = np.sqrt(1 - kept**2)
+    for index in range(1, periods):
+        held[index] = kept * (held[index - 1] - droop_volts) + (1 - kept) * level + fresh * draws[index]
     before = held - droop_volts
     steps = held[1:] - before[:-1]
     return Refreshes(held, before, steps)

@@ -12,7 +12,7 @@ module peahold_seq #(
     parameter int unsigned SampleCycles = 2,    // cycles the switches close on a refresh
     parameter int unsigned Period       = 1000, // cycles from sample to sample
     parameter int unsigned ReadyDelay   = 3,    // cycles from the first sample to ready
-    parameter int unsigned BoostLead    = 3     // cycles from the boost's end to the first sample
+    parameter int unsigned BoostLead    = 2     // cycles from the boost's end to the first sample
 ) (
     input  wire  clk,
     input  wire  en,
@@ -175,7 +175,7 @@ module peahold_seq #(
   // registered controls
   // The guard opens half a clock before the switches close on a refresh and closes half a
   // clock after they open. The core stays on one clock after the switches open. The boost,
-  // first wake only, also bypasses the hold path's noise filter, and ends three clocks before
+  // first wake only, also bypasses the hold path's noise filter, and ends two clocks before
   // the first opening so that its kick on the hold node settles through the filter.
   // Reset sets the flops, so each control follows en through its AND gate on the first wake. When
   // en or por_n falls, the AND gate clears the control before the preset, which comes through

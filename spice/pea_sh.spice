@@ -2,11 +2,12 @@
 * Junctions for one finger of width W: as=ad=W*0.34u, ps=pd=2*(W+0.34u).
 .subckt pea_sh vin vhold vguard s sb g gb bypass bypassb vdda vss
 
-* noise filter, about 52 kohm
-* With the hold capacitor it makes a pole near 0.75 MHz, below the core loop's crossover, so a
-* sample freezes less of the core's wideband noise. The time constant of about 0.27 us leaves
-* nearly four of them in the last microsecond of tracking, where the filter is always in.
-XRfilter vin filtered vss rppd w=0.5u l=100u b=0
+* noise filter, about 130 kohm
+* With the hold capacitor it makes a pole near 0.3 MHz, where the core's noise density is
+* still flat, so the noise that an opening freezes falls with the square root of the pole.
+* The time constant of about 0.53 us is still short against the two clocks that the filter
+* has after the boost's end on the first wake and the two clocks of a refresh.
+XRfilter vin filtered vss rppd w=0.5u l=250u b=0
 
 * filter bypass, closed while the first wake charges the capacitor from empty
 XNbypass filtered bypass vin vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -202,6 +202,37 @@ def test_refresh_noise_is_a_fresh_draw_each_period():
     assert np.array_equal(periods.held, again.held)
 
 
+def test_partial_refresh_keeps_the_spread_and_shrinks_the_steps():
+    periods = hold.refreshes(1.16, 1e-3, 0.0, 20000, seed=1, kept=0.5)
+    assert periods.held.std() == pytest.approx(1e-3, rel=0.03)
+    assert np.sqrt(np.mean(periods.steps ** 2)) == pytest.approx(1e-3, rel=0.03)
+
+
+def test_partial_refresh_steps_settle_to_the_droop():
+    periods = hold.refreshes(1.16, 0.0, 2e-6, 60, seed=1, kept=0.5)
+    assert periods.steps[0] == pytest.approx(1e-6)
+    assert periods.steps[-1] == pytest.approx(2e-6)
+    assert periods.held[-1] == pytest.approx(1.16 - 2e-6)
+
+
+@pytest.mark.parametrize("kept", [-0.1, 1.0])
+def test_kept_fraction_outside_its_range_fails(kept):
+    with pytest.raises(ValueError):
+        hold.refreshes(1.16, 1e-3, 0.0, 10, seed=1, kept=kept)
+
+
+def test_filter_tau_of_one_pole():
+    frequencies = np.logspace(1, 9, 161)
+    densities = 50e-9 / np.sqrt(1 + (frequencies / 300e3) ** 2)
+    assert hold.filter_tau(frequencies, densities) == pytest.approx(1 / (2 * np.pi * 300e3), rel=1e-2)
+
+
+def test_filter_density_without_a_pole_fails():
+    frequencies = np.logspace(1, 9, 161)
+    with pytest.raises(ValueError):
+        hold.filter_tau(frequencies, np.full(frequencies.size, 50e-9))
+
+
 @pytest.mark.parametrize("steps", [[0.1e-3, -0.4e-3, 0.2e-3], [0.2e-3, -0.4e-3, 0.1e-3],
                                    [-0.1e-3, 0.4e-3, -0.2e-3]])
 def test_largest_step_of_either_sign_in_either_order(steps):

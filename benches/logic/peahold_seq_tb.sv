@@ -6,7 +6,7 @@ module peahold_seq_tb;
 
   // timing as the architecture gives it, in clock cycles
   localparam int FirstOpen    = 5;     // release edge to the first opening
-  localparam int BoostLead    = 3;     // boost's end to the first opening
+  localparam int BoostLead    = 2;     // boost's end to the first opening
   localparam int RefreshOn    = 7;     // core turn-on to the opening of a refresh
   localparam int SwitchCycles = 2;     // switches closed on a refresh
   localparam int Period       = 1000;  // opening to opening

@@ -34,6 +34,9 @@ wrdata loop_nominal.txt v(vbg) v(xcore.top) v(xcore.a) v(xcore.b) v(xcore.c) off
 
 noise v(vhold) Vdda dec 20 10 1g 1
 wrdata loop_noise.txt onoise_total
+setplot previous
+let filter_density = onoise_n.xsh.xrfilter.nr1
+wrdata loop_filter.txt filter_density
 
 alter @n.xamp.xloadn.nsg13_hv_nmos[delvto]=1m
 op
