@@ -15,7 +15,7 @@ TESTBENCHES = ["peahold_seq_tb", "peahold_seq_reset_tb"]
 STDCELL_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 # each of these must be one flop gated by en and por_n, so that no decode reaches it
-CONTROLS = ["core_on", "core_onb", "samp", "sampb", "gopen", "gopenb", "boost", "boostb"]
+CONTROLS = ["core_on", "core_onb", "samp", "sampb", "gopen", "gopenb", "boost", "boostb", "bypass", "bypassb"]
 ENABLES = ["bufen", "bufenb"]
 RESET_INPUTS = {"en", "por_n"}
 

@@ -13,29 +13,31 @@ Rddd vddd_source vddd 2
 Cddd vddd 0 100p
 
 * controls while the core tracks onto the hold capacitor
-* With boost_level 0 this is the last clock before every opening: core on, switches
-* closed, guard open, buffer on, hold filter in. With boost_level 1 it is the first wake
-* before the boost ends, with the filter bypassed.
-.param boost_level=0
+* With bypass_level 0 this is the last clock before every opening: core on, switches
+* closed, guard open, buffer on in hold, hold filter in. With bypass_level 1 it is the
+* first wake's clock between the boost's end and the bypass's end.
+.param bypass_level=0
 
-* the sequencer's clock and the clocks from the boost's end to the first opening
-.param tclk=0.5u boost_lead=2
+* the sequencer's clock and the clocks from the bypass's end to the first opening
+.param tclk=0.5u bypass_lead=2
 .csparam tclk={tclk}
-.csparam boost_lead={boost_lead}
+.csparam bypass_lead={bypass_lead}
 Vcore core_on 0 {vddd}
 Vcoreb core_onb 0 0
 Vsamp samp 0 {vddd}
 Vsampb sampb 0 0
 Vgopen gopen 0 {vddd}
 Vgopenb gopenb 0 0
-Vboost boost 0 {boost_level * vddd}
-Vboostb boostb 0 {vddd - boost_level * vddd}
+Vboost boost 0 0
+Vboostb boostb 0 {vddd}
+Vbypass bypass 0 {bypass_level * vddd}
+Vbypassb bypassb 0 {vddd - bypass_level * vddd}
 Vbufen bufen 0 {vddd}
 Vbufenb bufenb 0 0
 Cpor por_n 0 20f
 
-Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bufen bufenb
-+ peahold
+Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bypass bypassb
++ bufen bufenb peahold
 Rload vref 0 1Meg
 Cload vref 0 5p
 
@@ -45,8 +47,8 @@ Cload vref 0 5p
 .nodeset v(xdut.tail)=1.33 v(xdut.dp)=0.9 v(xdut.dn)=0.9
 
 * A refresh freezes the stationary noise of the tracking state behind the hold filter.
-* The first wake freezes what is left of the boost state's noise after boost_lead clocks
-* behind the filter, plus what the filter lets in over that time, which
+* The first wake freezes what is left of the bypassed state's noise after bypass_lead
+* clocks behind the filter, plus what the filter lets in over that time, which
 * benches/noise_budget.py works out from both runs and the filter's own noise spectrum.
 * Each run's integrated noise is written for the per-device budget. The figures stay at
 * -1 unless an analysis completes, and each run's plots are destroyed after it. A separate
@@ -55,20 +57,20 @@ Cload vref 0 5p
 set filetype=ascii
 setplot const
 let hold_refresh_mv = -1
-let boost_mv = -1
+let bypass_mv = -1
 let filter_density_nv = -1
 let tracking_mv = 0
 let core_up = 1
-let lead = tclk * boost_lead * 1e6
-echo "boost_lead_us = $&lead"
+let lead = tclk * bypass_lead * 1e6
+echo "bypass_lead_us = $&lead"
 
 foreach level 0 1
   if $level = 0
     set case = refresh
   else
-    set case = boost
+    set case = bypass
   end
-  alterparam boost_level=$level
+  alterparam bypass_level=$level
   reset
   op
   set operating = $curplot
@@ -89,17 +91,17 @@ foreach level 0 1
     let hold_refresh_mv = {$integrated}.total_mv
     let filter_density_nv = {$spectral}.density[80]
   else
-    let boost_mv = {$integrated}.total_mv
+    let bypass_mv = {$integrated}.total_mv
   end
   destroy all
 end
 
 setplot const
-let valid = (hold_refresh_mv gt 0) & (hold_refresh_mv lt 1e3) & (boost_mv gt 0) & (boost_mv lt 1e3)
+let valid = (hold_refresh_mv gt 0) & (hold_refresh_mv lt 1e3) & (bypass_mv gt 0) & (bypass_mv lt 1e3)
 let valid = valid & (filter_density_nv gt 0) & (filter_density_nv lt 1e3)
 if valid & core_up & (tracking_mv lt 1)
   echo "hold_noise_mv = $&hold_refresh_mv"
-  echo "boost_noise_mv = $&boost_mv"
+  echo "bypass_noise_mv = $&bypass_mv"
   echo "filter_density_nv = $&filter_density_nv"
 else
   echo "noise: an analysis failed, or the core was not up and tracking"

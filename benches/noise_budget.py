@@ -100,24 +100,24 @@ def filter_tau(path):
 
 
 def first_wake(folder):
-    """Noise frozen at the first opening, from the boost state decaying behind the filter."""
+    """Noise frozen at the first opening, from the bypassed state decaying behind the filter."""
     with open(os.path.join(folder, "run.log")) as handle:
         log = handle.read()
     refresh = figure(log, "hold_noise_mv")
-    boost = figure(log, "boost_noise_mv")
-    lead = figure(log, "boost_lead_us") * 1e-6
+    bypassed = figure(log, "bypass_noise_mv")
+    lead = figure(log, "bypass_lead_us") * 1e-6
     tau = filter_tau(os.path.join(folder, "noise_refresh_filter.txt"))
     left = math.exp(-lead / tau)
-    noise = math.sqrt((boost * left) ** 2 + refresh**2 * (1 - left**2))
+    noise = math.sqrt((bypassed * left) ** 2 + refresh**2 * (1 - left**2))
     print(f"filter_tau_us = {tau * 1e6:.4f}")
-    print(f"boost_left = {left:.4f}")
+    print(f"bypass_left = {left:.4f}")
     print(f"hold_noise_mv = {noise:.4f}")
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     status = 0
-    for case in sys.argv[1:] or ["refresh", "boost"]:
+    for case in sys.argv[1:] or ["refresh", "bypass"]:
         path = os.path.join(folder, f"noise_{case}.raw")
         try:
             values = read_raw(path)

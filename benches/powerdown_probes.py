@@ -12,7 +12,7 @@ INSTANCE = "xdut"
 SUPPLIES = {"vdda", "vddd", "vss", "0"}
 HOLD = "vhold"
 INPUTS = {"core_on", "core_onb", "samp", "sampb", "gopen", "gopenb", "boost", "boostb",
-          "bufen", "bufenb"}
+          "bypass", "bypassb", "bufen", "bufenb"}
 
 # nets probed in one window, never two on one device
 GROUP_SIZE = 32

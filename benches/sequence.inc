@@ -10,7 +10,7 @@
 .param tclk=0.5u
 
 * first wake: core, switches, guard open, boost and buffer from en
-* The boost, which also bypasses the noise filter, ends two clocks before the opening.
+* The boost ends three clocks before the opening and the hold filter's bypass two.
 Vcore core_on_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vddd} {t_open+tclk} {vddd} {t_open+tclk+edge} 0
 + {t_refresh} 0 {t_refresh+edge} {vddd} {t_refresh+8*tclk} {vddd} {t_refresh+8*tclk+edge} 0)
 Vcoreb core_onb_s 0 pwl(0 {vddd} {t_en} {vddd} {t_en+edge} 0 {t_open+tclk} 0 {t_open+tclk+edge} {vddd}
@@ -23,8 +23,10 @@ Vgopen gopen_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vddd} {t_open+tclk/2} {vddd} {t_o
 + {t_refresh+4.5*tclk} 0 {t_refresh+4.5*tclk+edge} {vddd} {t_refresh+7.5*tclk} {vddd} {t_refresh+7.5*tclk+edge} 0)
 Vgopenb gopenb_s 0 pwl(0 {vddd} {t_en} {vddd} {t_en+edge} 0 {t_open+tclk/2} 0 {t_open+tclk/2+edge} {vddd}
 + {t_refresh+4.5*tclk} {vddd} {t_refresh+4.5*tclk+edge} 0 {t_refresh+7.5*tclk} 0 {t_refresh+7.5*tclk+edge} {vddd})
-Vboost boost_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vddd} {t_open-2*tclk} {vddd} {t_open-2*tclk+edge} 0)
-Vboostb boostb_s 0 pwl(0 {vddd} {t_en} {vddd} {t_en+edge} 0 {t_open-2*tclk} 0 {t_open-2*tclk+edge} {vddd})
+Vboost boost_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vddd} {t_open-3*tclk} {vddd} {t_open-3*tclk+edge} 0)
+Vboostb boostb_s 0 pwl(0 {vddd} {t_en} {vddd} {t_en+edge} 0 {t_open-3*tclk} 0 {t_open-3*tclk+edge} {vddd})
+Vbypass bypass_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vddd} {t_open-2*tclk} {vddd} {t_open-2*tclk+edge} 0)
+Vbypassb bypassb_s 0 pwl(0 {vddd} {t_en} {vddd} {t_en+edge} 0 {t_open-2*tclk} 0 {t_open-2*tclk+edge} {vddd})
 Vbufen bufen_s 0 pwl(0 0 {t_en} 0 {t_en+edge} {vddd})
 Vbufenb bufenb_s 0 pwl(0 {vddd} {t_en} {vddd} {t_en+edge} 0)
 
@@ -37,6 +39,8 @@ Rgopen gopen_s gopen 2k
 Rgopenb gopenb_s gopenb 2k
 Rboost boost_s boost 2k
 Rboostb boostb_s boostb 2k
+Rbypass bypass_s bypass 2k
+Rbypassb bypassb_s bypassb 2k
 Rbufen bufen_s bufen 2k
 Rbufenb bufenb_s bufenb 2k
 Cpor por_n 0 20f

@@ -16,10 +16,10 @@ Aclock clock_control clk clock_source
 Ain [en refresh_req por_n] [en_d refresh_req_d por_n_d] logic_in
 .model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n)
 Aseq [clk en_d refresh_req_d por_n_d] [core_on_d core_onb_d samp_d sampb_d gopen_d gopenb_d
-+ boost_d boostb_d bufen_d bufenb_d ready_d] sequencer
-Aout [core_on_d core_onb_d samp_d sampb_d gopen_d gopenb_d boost_d boostb_d bufen_d bufenb_d
-+ ready_d] [core_on_o core_onb_o samp_o sampb_o gopen_o gopenb_o boost_o boostb_o bufen_o
-+ bufenb_o ready_o] logic_out
++ boost_d boostb_d bypass_d bypassb_d bufen_d bufenb_d ready_d] sequencer
+Aout [core_on_d core_onb_d samp_d sampb_d gopen_d gopenb_d boost_d boostb_d bypass_d bypassb_d
++ bufen_d bufenb_d ready_d] [core_on_o core_onb_o samp_o sampb_o gopen_o gopenb_o boost_o boostb_o
++ bypass_o bypassb_o bufen_o bufenb_o ready_o] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vddd} t_rise=5n t_fall=5n)
 
 * logic output drive, about 2 kohm a cell
@@ -31,12 +31,14 @@ Rgopen gopen_o gopen 2k
 Rgopenb gopenb_o gopenb 2k
 Rboost boost_o boost 2k
 Rboostb boostb_o boostb 2k
+Rbypass bypass_o bypass 2k
+Rbypassb bypassb_o bypassb 2k
 Rbufen bufen_o bufen 2k
 Rbufenb bufenb_o bufenb 2k
 Rready ready_o ready 2k
 Cready ready 0 50f
 
-Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bufen bufenb
-+ peahold
+Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bypass bypassb
++ bufen bufenb peahold
 Rload vref 0 1Meg
 Cload vref 0 5p

@@ -9,8 +9,8 @@ Vddd vddd_source 0 pwl(0 0 1u {vddd})
 Rddd vddd_source vddd 2
 Cddd vddd 0 100p
 
-Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bufen bufenb
-+ peahold
+Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bypass bypassb
++ bufen bufenb peahold
 Rload vref 0 1Meg
 Cload vref 0 5p
 

@@ -11,13 +11,13 @@ Vddd vddd_source 0 pwl(0 0 1u {vddd})
 Rddd vddd_source vddd 2
 Cddd vddd 0 100p
 
-Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bufen bufenb
-+ peahold
+Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bypass bypassb
++ bufen bufenb peahold
 Rload vref 0 1Meg
 Cload vref 0 5p
 
 * The final value comes from the same circuit left tracking for 40 us before its
-* sample. Its settled core is read two clocks before that sample, just before the boost
+* sample. Its settled core is read three clocks before that sample, just before the boost
 * ends, ahead of the kick that the end of the boost leaves on the hold node. en just
 * before a clock edge gives 6 clocks of tracking (3.0 us at 2 MHz), en just after one
 * gives 7. Each wake prints the core's error at the switch opening as well. The replay
@@ -33,7 +33,7 @@ alterparam t_open=48u
 alterparam vhold_start=0
 reset
 tran 10n 63u 0 50n uic
-let t_settled = 48u - 2 * tclk - 10n
+let t_settled = 48u - 3 * tclk - 10n
 set settled_at = $&t_settled
 meas tran vbg_settled find v(xdut.vbg) at=$settled_at
 meas tran vref_final find v(vref) at=63u

@@ -8,7 +8,8 @@ module activity_tb;
   logic en = 1'b0;
   logic por_n = 1'b0;
   logic refresh_req = 1'b0;
-  logic core_on, core_onb, samp, sampb, gopen, gopenb, boost, boostb, bufen, bufenb, ready;
+  logic core_on, core_onb, samp, sampb, gopen, gopenb, boost, boostb, bypass, bypassb, bufen, bufenb;
+  logic ready;
   int samples = 0;
   int earlier;
   int clocks = 0;
@@ -28,6 +29,8 @@ module activity_tb;
       .gopenb     (gopenb),
       .boost      (boost),
       .boostb     (boostb),
+      .bypass     (bypass),
+      .bypassb    (bypassb),
       .bufen      (bufen),
       .bufenb     (bufenb),
       .ready      (ready)

@@ -12,7 +12,8 @@ module peahold_seq #(
     parameter int unsigned SampleCycles = 2,    // cycles the switches close on a refresh
     parameter int unsigned Period       = 1000, // cycles from sample to sample
     parameter int unsigned ReadyDelay   = 3,    // cycles from the first sample to ready
-    parameter int unsigned BoostLead    = 2     // cycles from the boost's end to the first sample
+    parameter int unsigned BoostLead    = 3,    // cycles from the boost's end to the first sample
+    parameter int unsigned BypassLead   = 2     // cycles from the hold filter's bypass end to the first sample
 ) (
     input  wire  clk,
     input  wire  en,
@@ -26,6 +27,8 @@ module peahold_seq #(
     output logic gopenb,
     output logic boost,
     output logic boostb,
+    output logic bypass,
+    output logic bypassb,
     output logic bufen,
     output logic bufenb,
     output logic ready
@@ -47,6 +50,8 @@ module peahold_seq #(
   // The control clock runs through HOLD's first eight clocks, where step counts on to ready,
   // and hold_end reads the count's upper bits alone, so the terminal must start a block of eight.
   if (ReadyDelay > 8) $error("ready falls outside the first eight clocks of HOLD");
+  if (BypassLead >= BoostLead || BypassLead < SampleCycles)
+    $error("the bypass must end after the boost and no later than the switches' last cycles");
   if ((HoldCycles - 1) % 8 != 0) $error("the HOLD count's terminal is not on a block of eight");
 
   logic arst_n;
@@ -59,7 +64,7 @@ module peahold_seq #(
   logic [1:0] hold_mid;
   logic [CountWidth-4:0] hold_high;
   logic hold_end;
-  logic core_q, samp_q, guard_q, boost_q;
+  logic core_q, samp_q, guard_q, boost_q, bypass_q;
   logic [1:0] req_sync;
   logic req_last;
   logic req_rise;
@@ -175,8 +180,9 @@ module peahold_seq #(
   // registered controls
   // The guard opens half a clock before the switches close on a refresh and closes half a
   // clock after they open. The core stays on one clock after the switches open. The boost,
-  // first wake only, also bypasses the hold path's noise filter, and ends two clocks before
-  // the first opening so that its kick on the hold node settles through the filter.
+  // first wake only, ends three clocks before the first opening. The hold filter's bypass
+  // ends a clock later, so the kick that the buffer's boost leaves on the hold node goes back
+  // through the bypass and the filter alone sets what the opening freezes.
   // Reset sets the flops, so each control follows en through its AND gate on the first wake. When
   // en or por_n falls, the AND gate clears the control before the preset, which comes through
   // the synchronizer's clear, reaches the flop.
@@ -185,11 +191,14 @@ module peahold_seq #(
       core_q  <= 1'b1;
       samp_q  <= 1'b1;
       boost_q <= 1'b1;
+      bypass_q <= 1'b1;
     end else begin
       core_q  <= (state_next == WAKE) || (state_next == SAMPLE) || (state == SAMPLE);
       samp_q  <= (state_next == SAMPLE) || (samp_q && state_next != HOLD);
       boost_q <= boost_q && state_next != SAMPLE
                  && !(state_next == WAKE && step_next < StepWidth'(BoostLead - SampleCycles));
+      bypass_q <= bypass_q && state_next != SAMPLE
+                  && !(state_next == WAKE && step_next < StepWidth'(BypassLead - SampleCycles));
     end
 
   // guard on the falling edge
@@ -211,11 +220,13 @@ module peahold_seq #(
   assign samp     = arst_n & samp_q;
   assign gopen    = arst_n & guard_q;
   assign boost    = arst_n & boost_q;
+  assign bypass   = arst_n & bypass_q;
   assign bufen    = arst_n;
   assign core_onb = ~core_on;
   assign sampb    = ~samp;
   assign gopenb   = ~gopen;
   assign boostb   = ~boost;
+  assign bypassb  = ~bypass;
   assign bufenb   = ~bufen;
 
 endmodule

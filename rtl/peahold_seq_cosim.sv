@@ -8,7 +8,7 @@
 
 module peahold_seq_cosim (
     input  wire [3:0]  din,
-    output wire [10:0] dout
+    output wire [12:0] dout
 );
 
   peahold_seq seq (
@@ -16,14 +16,16 @@ module peahold_seq_cosim (
       .en         (din[2]),
       .refresh_req(din[1]),
       .por_n      (din[0]),
-      .core_on    (dout[10]),
-      .core_onb   (dout[9]),
-      .samp       (dout[8]),
-      .sampb      (dout[7]),
-      .gopen      (dout[6]),
-      .gopenb     (dout[5]),
-      .boost      (dout[4]),
-      .boostb     (dout[3]),
+      .core_on    (dout[12]),
+      .core_onb   (dout[11]),
+      .samp       (dout[10]),
+      .sampb      (dout[9]),
+      .gopen      (dout[8]),
+      .gopenb     (dout[7]),
+      .boost      (dout[6]),
+      .boostb     (dout[5]),
+      .bypass     (dout[4]),
+      .bypassb    (dout[3]),
       .bufen      (dout[2]),
       .bufenb     (dout[1]),
       .ready      (dout[0])

@@ -8,12 +8,13 @@ module peahold_seq_trace;
   logic clk = 1'b1;
   logic en, por_n;
   logic refresh_req = 1'b0;
-  wire core_on, core_onb, samp, sampb, gopen, gopenb, boost, boostb, bufen, bufenb, ready;
+  wire core_on, core_onb, samp, sampb, gopen, gopenb, boost, boostb, bypass, bypassb, bufen, bufenb;
+  wire ready;
 
   peahold_seq dut (
       .clk, .en, .refresh_req, .por_n,
       .core_on, .core_onb, .samp, .sampb, .gopen, .gopenb,
-      .boost, .boostb, .bufen, .bufenb, .ready
+      .boost, .boostb, .bypass, .bypassb, .bufen, .bufenb, .ready
   );
 
   always #250 clk = ~clk;
@@ -22,6 +23,7 @@ module peahold_seq_trace;
   always @(samp) $display("%0d samp %b", $time, samp);
   always @(gopen) $display("%0d gopen %b", $time, gopen);
   always @(boost) $display("%0d boost %b", $time, boost);
+  always @(bypass) $display("%0d bypass %b", $time, bypass);
   always @(bufen) $display("%0d bufen %b", $time, bufen);
   always @(ready) $display("%0d ready %b", $time, ready);
 

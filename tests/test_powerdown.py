@@ -22,7 +22,7 @@ XN1 a b vss vss sg13_hv_nmos w=1u l=1u
 XN2 inner a b vss sg13_hv_nmos w=1u l=1u
 .ends leaf
 .subckt peahold vdda vddd vss vref por_n core_on core_onb samp sampb
-+ gopen gopenb boost boostb bufen bufenb
++ gopen gopenb boost boostb bypass bypassb bufen bufenb
 Xone vref vhold vss leaf
 Xtwo por_n vref vss leaf
 .ends peahold

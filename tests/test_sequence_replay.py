@@ -12,7 +12,7 @@ REPLAY = ROOT / "benches" / "sequence.inc"
 WAKEUP = ROOT / "benches" / "wakeup.sp"
 TRACKING_DECKS = [ROOT / "benches" / "tc.sp", ROOT / "benches" / "psrr.sp"]
 SOURCES = {"core_on": "Vcore", "samp": "Vsamp", "gopen": "Vgopen", "boost": "Vboost",
-           "bufen": "Vbufen"}
+           "bypass": "Vbypass", "bufen": "Vbufen"}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 NS = 1e-9

@@ -11,22 +11,24 @@ module peahold_seq_reset_tb;
   // one sequencer reset by por_n, one by en
   logic en_por, por_n_por, request_por;
   logic en_en, por_n_en, request_en;
-  wire [10:0] outputs_por, outputs_en;
+  wire [12:0] outputs_por, outputs_en;
 
   peahold_seq by_por (
       .clk, .en(en_por), .refresh_req(request_por), .por_n(por_n_por),
-      .core_on(outputs_por[10]), .core_onb(outputs_por[9]), .samp(outputs_por[8]),
-      .sampb(outputs_por[7]), .gopen(outputs_por[6]), .gopenb(outputs_por[5]),
-      .boost(outputs_por[4]), .boostb(outputs_por[3]), .bufen(outputs_por[2]),
-      .bufenb(outputs_por[1]), .ready(outputs_por[0])
+      .core_on(outputs_por[12]), .core_onb(outputs_por[11]), .samp(outputs_por[10]),
+      .sampb(outputs_por[9]), .gopen(outputs_por[8]), .gopenb(outputs_por[7]),
+      .boost(outputs_por[6]), .boostb(outputs_por[5]), .bypass(outputs_por[4]),
+      .bypassb(outputs_por[3]), .bufen(outputs_por[2]), .bufenb(outputs_por[1]),
+      .ready(outputs_por[0])
   );
 
   peahold_seq by_en (
       .clk, .en(en_en), .refresh_req(request_en), .por_n(por_n_en),
-      .core_on(outputs_en[10]), .core_onb(outputs_en[9]), .samp(outputs_en[8]),
-      .sampb(outputs_en[7]), .gopen(outputs_en[6]), .gopenb(outputs_en[5]),
-      .boost(outputs_en[4]), .boostb(outputs_en[3]), .bufen(outputs_en[2]),
-      .bufenb(outputs_en[1]), .ready(outputs_en[0])
+      .core_on(outputs_en[12]), .core_onb(outputs_en[11]), .samp(outputs_en[10]),
+      .sampb(outputs_en[9]), .gopen(outputs_en[8]), .gopenb(outputs_en[7]),
+      .boost(outputs_en[6]), .boostb(outputs_en[5]), .bypass(outputs_en[4]),
+      .bypassb(outputs_en[3]), .bufen(outputs_en[2]), .bufenb(outputs_en[1]),
+      .ready(outputs_en[0])
   );
 
   // checks on every change and every 5 ns once each reset has been asserted
@@ -55,8 +57,8 @@ module peahold_seq_reset_tb;
   always @(outputs_por or outputs_en) #0 check();
   always #5 check();
 
-  always @(negedge outputs_por[8]) if (armed_por) samples_por++;
-  always @(negedge outputs_en[8]) if (armed_en) samples_en++;
+  always @(negedge outputs_por[10]) if (armed_por) samples_por++;
+  always @(negedge outputs_en[10]) if (armed_en) samples_en++;
   always @(posedge outputs_por[0] or posedge outputs_en[0]) ready_rises++;
 
   // clock unknown, then glitching through unknown while both are held, then running

@@ -6,7 +6,8 @@ module peahold_seq_tb;
 
   // timing as the architecture gives it, in clock cycles
   localparam int FirstOpen    = 5;     // release edge to the first opening
-  localparam int BoostLead    = 2;     // boost's end to the first opening
+  localparam int BoostLead    = 3;     // boost's end to the first opening
+  localparam int BypassLead   = 2;     // hold filter bypass's end to the first opening
   localparam int RefreshOn    = 7;     // core turn-on to the opening of a refresh
   localparam int SwitchCycles = 2;     // switches closed on a refresh
   localparam int Period       = 1000;  // opening to opening
@@ -18,19 +19,20 @@ module peahold_seq_tb;
   logic por_n;
   logic refresh_req = 1'b0;
 
-  logic core_on, core_onb, samp, sampb, gopen, gopenb, boost, boostb, bufen, bufenb, ready;
+  logic core_on, core_onb, samp, sampb, gopen, gopenb, boost, boostb, bypass, bypassb, bufen, bufenb;
+  logic ready;
 
   peahold_seq dut (
       .clk, .en, .refresh_req, .por_n,
       .core_on, .core_onb, .samp, .sampb, .gopen, .gopenb,
-      .boost, .boostb, .bufen, .bufenb, .ready
+      .boost, .boostb, .bypass, .bypassb, .bufen, .bufenb, .ready
   );
 
   always #HalfClock clk = ~clk;
 
-  wire [10:0] outputs = {core_on, core_onb, samp, sampb, gopen, gopenb,
-                         boost, boostb, bufen, bufenb, ready};
-  string names [11] = '{"ready", "bufenb", "bufen", "boostb", "boost", "gopenb", "gopen",
+  wire [12:0] outputs = {core_on, core_onb, samp, sampb, gopen, gopenb,
+                         boost, boostb, bypass, bypassb, bufen, bufenb, ready};
+  string names [13] = '{"ready", "bufenb", "bufen", "bypassb", "bypass", "boostb", "boost", "gopenb", "gopen",
                         "sampb", "samp", "core_onb", "core_on"};
 
   int checks = 0;
@@ -135,46 +137,50 @@ module peahold_seq_tb;
         default:    guard_model = 1'b0;
       endcase
 
-  function automatic logic [10:0] expected();
-    logic core, switches, boosted;
+  function automatic logic [12:0] expected();
+    logic core, switches, boosted, bypassed;
     case (mode)
       First: begin
         core = 1'b1;
         switches = 1'b1;
         boosted = edge_index < FirstOpen - BoostLead;
+        bypassed = edge_index < FirstOpen - BypassLead;
       end
       Holding: begin
         core = edge_index == last_open;
         switches = 1'b0;
         boosted = 1'b0;
+        bypassed = 1'b0;
       end
       Refreshing: begin
         core = 1'b1;
         switches = edge_index >= open_at - SwitchCycles;
         boosted = 1'b0;
+        bypassed = 1'b0;
       end
       default: begin
         core = 1'b0;
         switches = 1'b0;
         boosted = 1'b0;
+        bypassed = 1'b0;
       end
     endcase
     return {core, !core, switches, !switches, guard_model, !guard_model,
-            boosted, !boosted, awake, !awake, ready_model};
+            boosted, !boosted, bypassed, !bypassed, awake, !awake, ready_model};
   endfunction
 
   // ---------------------------------------------------------------------------
   // comparison, 1 ns after every clock edge and every change of en or por_n
   // Stimulus never moves an input within 10 ns of a clock edge, so the checks never overlap.
 
-  int changes [11];
-  time changed_at [11];
-  logic [10:0] last_expected = '0;
+  int changes [13];
+  time changed_at [13];
+  logic [12:0] last_expected = '0;
   time last_cause = 0;
 
   always @(clk or en or por_n) last_cause = $time;
 
-  for (genvar bit_index = 0; bit_index < 11; bit_index++) begin : g_watch
+  for (genvar bit_index = 0; bit_index < 13; bit_index++) begin : g_watch
     always @(outputs[bit_index]) begin
       changes[bit_index]++;
       changed_at[bit_index] = $time;
@@ -182,10 +188,10 @@ module peahold_seq_tb;
   end
 
   task automatic compare();
-    logic [10:0] want;
+    logic [12:0] want;
     want = expected();
     checks++;
-    for (int i = 0; i < 11; i++) begin
+    for (int i = 0; i < 13; i++) begin
       if (outputs[i] !== want[i])
         fail($sformatf("%s is %b, model %b", names[i], outputs[i], want[i]));
       if (changes[i] != int'(want[i] != last_expected[i]))

@@ -9,8 +9,8 @@ Rddd vddd_source vddd 2
 Cddd vddd 0 100p
 
 * A first wake held open: the core turns on at 4 us and the switches close with it, the
-* boost charges the hold capacitor and bypasses the filter until 9 us, and the core then
-* tracks through the filter. The sequencer's own timing plays no part in the held value.
+* boost charges the hold capacitor until 9 us, the filter's bypass ends half a microsecond
+* later, and the core then tracks through the filter. The sequencer's own timing plays no part in the held value.
 Vcore core_on_s 0 pwl(0 0 4u 0 4.005u {vddd})
 Vcoreb core_onb_s 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
 Vsamp samp_s 0 pwl(0 0 4u 0 4.005u {vddd})
@@ -19,6 +19,8 @@ Vgopen gopen_s 0 pwl(0 0 4u 0 4.005u {vddd})
 Vgopenb gopenb_s 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
 Vboost boost_s 0 pwl(0 0 4u 0 4.005u {vddd} 9u {vddd} 9.005u 0)
 Vboostb boostb_s 0 pwl(0 {vddd} 4u {vddd} 4.005u 0 9u 0 9.005u {vddd})
+Vbypass bypass_s 0 pwl(0 0 4u 0 4.005u {vddd} 9.5u {vddd} 9.505u 0)
+Vbypassb bypassb_s 0 pwl(0 {vddd} 4u {vddd} 4.005u 0 9.5u 0 9.505u {vddd})
 Vbufen bufen_s 0 {vddd}
 Vbufenb bufenb_s 0 0
 
@@ -31,12 +33,14 @@ Rgopen gopen_s gopen 2k
 Rgopenb gopenb_s gopenb 2k
 Rboost boost_s boost 2k
 Rboostb boostb_s boostb 2k
+Rbypass bypass_s bypass 2k
+Rbypassb bypassb_s bypassb 2k
 Rbufen bufen_s bufen 2k
 Rbufenb bufenb_s bufenb 2k
 Cpor por_n 0 20f
 
-Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bufen bufenb
-+ peahold
+Xdut vdda vddd 0 vref por_n core_on core_onb samp sampb gopen gopenb boost boostb bypass bypassb
++ bufen bufenb peahold
 Rload vref 0 1Meg
 Cload vref 0 5p
 
