@@ -20,7 +20,8 @@ Cload vref 0 5p
 * sample. Its settled core is read three clocks before that sample, just before the boost
 * ends, ahead of the kick that the end of the boost leaves on the hold node. en just
 * before a clock edge gives 6 clocks of tracking (3.0 us at 2 MHz), en just after one
-* gives 7. Each wake prints the core's error at the switch opening as well. The replay
+* gives 7. Each wake prints the core's error at the switch opening as well, and the
+* reference prints the input pair's smaller source-drain voltage once settled. The replay
 * counts in clocks of tclk, so a clock study runs this bench with --at tclk=...
 * saved vectors, as a card: reset drops a save command
 .save v(vref) v(xdut.vbg) v(xdut.tail) v(xdut.dp) v(xdut.dn)
@@ -37,8 +38,11 @@ let t_settled = 48u - 3 * tclk - 10n
 set settled_at = $&t_settled
 meas tran vbg_settled find v(xdut.vbg) at=$settled_at
 meas tran vref_final find v(vref) at=63u
-meas tran pair_a find v(xdut.tail,xdut.dp) at=$settled_at
-meas tran pair_b find v(xdut.tail,xdut.dn) at=$settled_at
+meas tran tail_settled find v(xdut.tail) at=$settled_at
+meas tran dp_settled find v(xdut.dp) at=$settled_at
+meas tran dn_settled find v(xdut.dn) at=$settled_at
+let pair_a = tail_settled - dp_settled
+let pair_b = tail_settled - dn_settled
 let pair_vds_v = (pair_a + pair_b - abs(pair_a - pair_b)) / 2
 echo "pair_vds_v = $&pair_vds_v"
 echo "vref_final_v = $&vref_final"
