@@ -354,8 +354,9 @@ rising edge after en rises. The first wake does not wait for that release: the c
 switches, the guard and the boost turn on with en, so the hold capacitor tracks the core
 from the start. The sample is taken when the switches open (samp falls), five clocks
 after the release, which is 3.0 to 3.5 us after en at 2 MHz depending on en's phase
-against the clock. The boost ends three clocks before the opening, the guard closes half a
-clock after it and the core turns off one clock after it. ready rises three clocks after
+against the clock. The boost ends three clocks before the opening and the hold filter's
+bypass two clocks before it, the guard closes half a clock after the opening and the core
+turns off one clock after it. ready rises three clocks after
 the first opening, once vref has settled, and stays high until en falls.
 
 First wake, with en just before rising edge 0 (each column is a quarter clock):
@@ -368,6 +369,7 @@ First wake, with en just before rising edge 0 (each column is a quarter clock):
    gopen       ______/--------------------------------------\__________________________
    samp        ______/-----------------------------------\_____________________________
    boost       ______/-----------------\_______________________________________________
+   bypass      ______/-----------------------\_________________________________________
    ready       ____________________________________________________________/-----------
                -1    0     1     2     3     4     5     6     7     8     9     10
 
@@ -393,6 +395,7 @@ Refresh, with the core turned on at rising edge 0:
    gopen       _________________________________/-----------------\____________________
    samp        ____________________________________/-----------\_______________________
    boost       ________________________________________________________________________
+   bypass      ________________________________________________________________________
                -1    0     1     2     3     4     5     6     7     8     9     10
 
 en low or por_n low drops every control, bufen and ready at once, without waiting for a

@@ -128,7 +128,8 @@ Sampled core noise
    in a .noise run of the tracking state. A 50 kohm rppd filter now sits in series with
    the hold capacitor and the boost bypasses it while the first wake charges the
    capacitor, and the boost ends three clocks before the opening. On the resized core this
-   gives 0.79 mV at tt, and most of what remains comes from the bias chain.
+   gave 0.79 mV at tt, and most of what remained came from the bias chain (the next
+   entries and ``runs/hold_noise_redesign.txt`` carry it on).
 
 First sample on a slow vdda ramp
    pea_por released the sequencer once the bias and the amplifier reported good, at vdda
@@ -159,6 +160,22 @@ Bias line kicked at every refresh
    sensor on vbg drives against a weak PMOS load. A smaller term from the leg's drain
    discharging at turn-off remains (vp moves 0.8 mV), and about 0.3 mV of the glitch
    comes from the hold node tracking out the last sample's pedestal.
+
+Narrow hold filter left the first wake high
+   A 260 kohm hold filter with its bypass ending, as before, with the boost three clocks
+   before the first opening left the first wake at the slow corner 8 mV high with six
+   clocks of tracking, because the bypass let go while vbg was at its turn-on overshoot
+   and the filter could not take that back in 1.5 us. The filter is now about 130 kohm
+   (time constant 0.47 to 0.68 us), and its bypass ends a clock after the boost.
+
+Boost-end kick through the hold filter
+   With the bypass on the boost's own control, the buffer's auxiliary pair turning off
+   kicked the hold node down by 10.7 mV at the fast corner, and two clocks through a
+   130 kohm filter left 1.3 mV of it at the opening, so the first refresh stepped vref by
+   1.6 mV against the 0.3 mV row. The bypass now has its own control from the sequencer,
+   ending a clock after the boost, so the core takes the kick back through the bypass and
+   only the bypass's own 0.4 mV goes through the filter (refresh step 0.21 mV at fast,
+   ``signoff sim ... cycle --corner fast``).
 
 Turn-on overshoot on the extracted core
    The drawn array puts about 0.35 pF more wiring on c than on a (0.83 against 0.48 pF
@@ -367,8 +384,16 @@ Noise bench operating point
 
 Per-device noise totals
    ngspice 45's integrated per-device totals are wrong for OSDI devices (0.05 V for one
-   core rppd unit against a 1.1 mV total). Device shares are integrated from the spectral
-   densities instead.
+   core rppd unit against a 1.1 mV total), while its integrated entries for each noise
+   source of a device add up to the total. The noise bench's budget sums the sources and
+   fails when they miss the total by more than 1 %.
+
+Noise bench with the boost on
+   A first run of the first wake's bypassed state with the buffer's boost also on found no
+   operating point at tt (a singular matrix at an npn collector, then source stepping
+   failed) and ran for ten minutes before it was stopped. The state that the first
+   opening sees last has the boost off and only the bypass on, which converges like the
+   tracking state.
 
 DC temperature sweep of the resized core
    A DC sweep of the core loop from -20 to 85 C, used to trim R1 on an earlier cut of the
