@@ -28,7 +28,8 @@ Creq refresh_req 0 20f
 * The value held when ready rises is compared with the value a requested refresh
 * holds once vdda is up, from a core whose bias has long settled.
 .control
-save v(vref) v(ready) v(xdut.samp_hv) v(por_n) v(vdda)
+save v(vref) v(ready) v(xdut.samp_hv) v(por_n) v(vdda) v(xdut.core_on_hv)
+save @n.xdut.xamp.xleg.nsg13_hv_nmos[ids]
 run
 meas tran t_ready when v(ready)=0.5 rise=1
 meas tran t_first when v(xdut.samp_hv)=1.5 fall=1
@@ -47,5 +48,20 @@ echo "vref_error_mv = $&vref_error_mv"
 echo "ready_us = $&ready_us"
 echo "first_sample_us = $&first_sample_us"
 echo "release_vdda_v = $&vdda_release"
+
+* The leg is read one clock after por_n releases the core and one clock after the requested
+* refresh turns it on, so both readings carry the same turn-on kick on nbias.
+meas tran t_refresh_on when v(xdut.core_on_hv)=1.5 rise=2
+let t_leg_release = t_release + 0.5u
+let t_leg_final = t_refresh_on + 0.5u
+let leg = @n.xdut.xamp.xleg.nsg13_hv_nmos[ids]
+meas tran leg_release find leg at=t_leg_release
+meas tran leg_final find leg at=t_leg_final
+let leg_release_ratio = leg_release / leg_final
+let leg_release_ua = leg_release * 1e6
+let leg_final_ua = leg_final * 1e6
+echo "leg_release_ratio = $&leg_release_ratio"
+echo "leg_release_ua = $&leg_release_ua"
+echo "leg_final_ua = $&leg_final_ua"
 .endc
 .end

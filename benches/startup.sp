@@ -36,7 +36,7 @@ Cload vref 0 5p
 XWvbg vbg 0 cparasitic c=20f
 
 * saved vectors, as a card: reset drops a save command
-.save v(vbg) i(vibuf) i(vicore) i(viok)
+.save v(vbg) i(vibuf) i(vicore) i(viok) v(amp_ok) @n.xamp.xdiode.nsg13_hv_nmos[ids]
 .control
 
 * bias on the vdda ramp, core off
@@ -66,6 +66,23 @@ let iok_settle_us = (t_iok - 1.1u) * 1e6
 echo "iok_settle_us = $&iok_settle_us"
 let bias_na = icore_end * 1e9
 echo "icore_na = $&bias_na"
+
+* nbias through the diode that the leg mirrors, and the bias detector's last rise
+let diode = @n.xamp.xdiode.nsg13_hv_nmos[ids]
+let diode_end = diode[n]
+let error_nbias = abs(diode / diode_end - 1)
+let t_nbias = 1
+meas tran t_nbias when error_nbias=0.01 cross=last
+let nbias_settle_us = (t_nbias - 1.1u) * 1e6
+echo "nbias_settle_us = $&nbias_settle_us"
+let ok_level = v(amp_ok) / v(amp_ok)[n]
+let t_ok = 1
+meas tran t_ok when ok_level=0.5 rise=last
+let amp_ok_us = (t_ok - 1.1u) * 1e6
+meas tran diode_ok find diode at=t_ok
+let ok_leg_ratio = diode_ok / diode_end
+echo "amp_ok_us = $&amp_ok_us"
+echo "ok_leg_ratio = $&ok_leg_ratio"
 
 * core on its enable, tracking the hold capacitor and alone
 foreach tracking 1 0
