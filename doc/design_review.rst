@@ -294,6 +294,126 @@ each row and in ``doc/mismatch.rst``.
      - buffer_stability and wakeup at fast
      - fixed. Core phase margin at least 53.6 degrees and buffer 59.4 degrees at fast, wake-up 3.39 us at fast (signoff sim loop and wakeup on the resized core with its turn-on repair).
 
+Review of the drawn core and of the plan beyond the specification
+-----------------------------------------------------------------
+
+The drawn core was read as a design review (its netlists, layout script and plot, the
+extraction's capacitances, the cycle waveforms at the fast corner, the sign-off logs and
+the pending list), which gave X1 to X5. The plan for a programmable refresh period and a
+quieter held value was then read against the specification, the netlists, the RTL and the
+noise attempts on record, which gave Y1 to Y5. Status words are as above, and *later*
+means the finding belongs to a piece of work not yet built, named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - X1
+     - ``make``, the README's first command, stopped in a fresh clone, because every bench
+       reads the extracted core and the main target built only the RTL and the netlist.
+     - serious
+     - The main target builds the layout and its extraction first.
+     - ``make`` in a fresh clone with an empty HOME
+     - fixed. @X1@
+   * - X2
+     - R2's 8 units sit together at the end of the last string row while R1's span all four
+       rows, so a gradient of sheet resistance across the block moves R1/R2 (about 0.2 mV
+       and a few ppm/C for 1 %/mm), which a random mismatch run cannot show.
+     - moderate
+     - Spread R2's units over the rows, symmetric about the block's centre.
+     - LVS and core_tc on the redrawn core
+     - later, at the next redraw of the core. The drawn core is unchanged.
+   * - X3
+     - The held value's noise, 0.81, 0.62 and 1.06 mV rms at tt, slow and fast, made vref step
+       by about 1.15 mV rms from one refresh to the next, as wide as the whole TC allowance.
+     - serious
+     - A budget of each device's share first, then a narrower hold filter, whose bypass has
+       its own control, and a filtered amplifier bias with a booster that stops at a level
+       check (Y2, Y3).
+     - row hold_noise at every corner, the model's 1000 refreshes
+     - open. The hold filter is now about 130 kohm with its bypass on its own control, which
+       brought the held noise from 0.81, 0.62 and 1.06 mV to 0.53, 0.44 and 0.65 mV at tt,
+       slow and fast (the first wake, ``signoff sim ... noise`` at 15f49f0). The bias chain
+       still gives most of it. A filtered amplifier bias reached 0.28 mV at fast but failed
+       wake-up at slow. The three attempts, each with its budget, are in
+       ``runs/hold_noise_redesign.txt``, and the row stands on ``signoff/pending``.
+   * - X4
+     - With mismatch the TC leaves little room at the worst passives crossing (ss
+       transistors, bcs resistors and capacitors, a wcs npn): 8 fixed seeds gave 25.9 to
+       53.5 ppm/C.
+     - moderate
+     - The model's TC yield at every locked corner and at that crossing, in the datasheet.
+     - the model's TC yield figures
+     - later, with the programmable refresh period, which brings the model's figures at each
+       setting. The model prints its yield at the locked corners today (doc/model.rst).
+   * - X5
+     - The zero-TC temperature is centred for tt, so the slow side carries the worst box TC
+       (28.4 ppm/C at the locked corners, 46.0 at the worst crossing), and one R1 unit of 41
+       is too coarse a step to centre with.
+     - moderate
+     - Centre for the worst corner with finer ratio steps.
+     - box TC at every locked corner and crossing
+     - later, at the next redraw of the core.
+   * - Y1
+     - The 4 ms setting needs HOLD to count to 7992, and a 12-bit count would wrap to a
+       shorter period than the 2 ms setting.
+     - serious
+     - A 13-bit count, sized from the longest period.
+     - the logic bench counting each setting over two periods
+     - later, with the programmable refresh period. The sequencer today has one period,
+       1000 clocks, and a 10-bit count.
+   * - Y2
+     - A shunt capacitor on the always-on bias slows its start, and the amplifier's detector
+       tripped at half the leg's final current, so the reset could release with the leg far
+       from its current.
+     - serious
+     - A filter large enough to matter gets a bypass held closed until a level check shows
+       that the filtered node has arrived, and the reset waits for that check.
+     - row startup at every corner, powerup at 1 us and 1 ms ramps printing the leg current
+       at the reset's release against its final value
+     - open with the filtered bias, which is not in the circuit. Attempt 5 put 5 pF on nbias
+       with a booster that stops itself at a level check, and the reset waited for it, but
+       nbias needed 17 us at slow and the first wake failed there. The guards are printed
+       on the circuit as it stands: start-up 1.20, 1.60 and 1.19 us at tt, slow and fast, and
+       the leg at the reset's release 1.005 and 0.963 of its final current at slow and 1.001
+       and 0.907 at fast after 1 us and 1 ms ramps (``signoff sim ... startup`` and
+       ``powerup`` at 3e17f7e). At the 1 ms ramp the release comes at 2.70 V, so that ratio carries the
+       supply's own step as well.
+   * - Y3
+     - Filtering the bias alone cannot reach 0.4 mV at fast, since the pair, the mirrors and
+       the core's own devices left about 0.39 mV in the third attempt.
+     - serious
+     - A budget first. The noise bench prints each device's share, and the hold filter is
+       narrowed, which acts on every source at once.
+     - noise at fast, row hold_noise
+     - fixed in the bench. The noise bench's post script prints each device's share of the
+       refresh and the bypassed state at every corner, and the narrower hold filter acts on
+       every source at once. The row itself stays open (X3).
+   * - Y4
+     - A change of period inside a clock's setup window can load a setting that nobody asked
+       for, since each bit's synchroniser resolves on its own.
+     - moderate
+     - Load a word only once it has been the same for two clocks.
+     - the logic bench skewing the two bits across each opening
+     - later, with the programmable refresh period.
+   * - Y5
+     - Raising icore for less noise moves everything ratioed to it (tail, load headroom,
+       pull-up, replica).
+     - moderate
+     - Rescale every block ratioed to icore with it.
+     - loop and wakeup printing the pair's source-drain voltage, powerup printing the leg
+       current at the reset's release
+     - not needed. icore and everything ratioed to it are unchanged, since neither kept
+       change raised it. The guards are printed: the pair's smaller source-drain voltage,
+       0.226 V at fast in loop and wakeup, 0.559 V at slow (``signoff sim`` at 7dadbda),
+       and the leg current at the reset's release (Y2).
+
 Crossings
 ---------
 
