@@ -73,7 +73,7 @@ Operating conditions
    * - Junction temperature
      - -20 to 85 C
    * - clk
-     - 2 MHz nominal, 1.6 to 2.5 MHz (see the usage notes)
+     - 2 MHz nominal, 1.6 to 2 MHz (see the usage notes)
    * - Load on vref
      - 1 Mohm in parallel with 5 pF
 
@@ -413,9 +413,9 @@ when it returns.
 
 Every row is judged with a 2 MHz clock. The wake-up time and the core's settling at the
 opening are the rows that the clock sets, because the first wake tracks for six or seven
-clocks and a refresh turns the core on seven clocks before its opening. The wakeup bench
-was run with its replay moved to 1.6 and 2.5 MHz at every corner
-(``runs/clock_study_bd93629.txt``):
+clocks, its hold filter's bypass ends two clocks before the opening, and a refresh turns
+the core on seven clocks before its opening. The wakeup bench was run with its replay
+moved to 1.6 and 2.5 MHz at every corner (``runs/clock_study_3e17f7e.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -424,19 +424,24 @@ was run with its replay moved to 1.6 and 2.5 MHz at every corner
      - Wake-up, tt / slow / fast
      - Core error at the opening, tt / slow / fast
    * - 1.6 MHz
-     - 3.05 / 3.67 / 3.91 us
-     - 0.003 / 0.002 / 0.005 mV
+     - 3.46 / 2.79 / 4.13 us
+     - 0.003 / 0.001 / 0.006 mV
+   * - 2 MHz (the signed-off rows)
+     - 2.97 / 3.90 / 3.57 us
+     - 0.003 / 0.007 / 0.009 mV
    * - 2.5 MHz
-     - 3.08 / 3.46 / 3.09 us
-     - 0.073 / 0.050 / 0.053 mV
+     - not within 1.2 mV / not within 1.2 mV / 3.19 us
+     - 0.079 / 0.060 / 0.046 mV
    * - limit
      - 5 us
      - 0.1 mV
 
-So the clock may lie between 1.6 and 2.5 MHz. Above 2.5 MHz the core has too little time
-to settle before the opening (0.073 mV of the 0.1 mV allowed at tt already). Below
-1.6 MHz the boost ends later, up to four clocks after en, and the wake-up time grows with
-it (3.91 us at the fast corner at 1.6 MHz).
+So the clock may lie between 1.6 and 2 MHz. At 2.5 MHz the bypass lets go only 0.8 us
+before the opening, while the core is still settling from its turn-on at tt and slow,
+and the 130 kohm filter cannot bring the hold node within 1.2 mV in that time; an
+earlier circuit with a 52 kohm filter ran to 2.5 MHz (``runs/clock_study_bd93629.txt``).
+Below 1.6 MHz the boost ends later, and the wake-up time grows with it (4.13 us at the
+fast corner at 1.6 MHz).
 The whole-circuit benches (cycle, droop, power-up and power-down) were run at 2 MHz only.
 The refresh period is 1000 clocks, so a slower clock lengthens it and the droop over it
 grows in proportion (the droop row allows 2 mV over 500 us, and the droop bench shows

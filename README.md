@@ -19,7 +19,7 @@ is set by the load, the buffer, the always-on bias and the sequencer.
        | pea_por |<--amp ok-+                 ^
        +---------+                            |
             | por_n       +-------------+  +--------+
-            +------------>| peahold_seq |->| pea_ls |--> core_on, samp, guard, boost, bufen (3.3 V)
+            +------------>| peahold_seq |->| pea_ls |--> core_on, samp, guard, boost, bypass, bufen (3.3 V)
  clk, en, refresh_req --->|  (vddd)     |--> ready
                           +-------------+
 ```
@@ -106,10 +106,18 @@ schematic core), which meets the 5 mV stretch goal. The npn array's PTAT error a
 spreads each part's TC.
 Over 30 seeds at tt the box TC ran from 4.2 to 27.9 ppm/C (mean 10.1) in `signoff sim
 ... tc --samples 30` at 31be0b4, against 6.3 to 45.5 ppm/C over 16 seeds on the 16/128
-core in the review of the first landing. The held value still carries about 0.8 mV rms
-of sampled noise at tt, most of it from the always-on bias through the core amplifier's
-bias leg, against 0.4 mV wanted, and three attempts to filter it are in
-`runs/hold_noise_attempts.txt`. That row stands on `signoff/pending`.
+core in the review of the first landing.
+
+Each opening freezes the noise of the tracking state on the hold capacitor, so the held
+value steps from one refresh to the next. The hold filter in series with the capacitor is
+about 130 kohm (a pole near 0.3 MHz, where the core's noise is still flat), and its bypass,
+which the first wake needs to charge the capacitor, has its own control that lets go two
+clocks before the opening, a clock after the buffer's boost. That took the held noise from
+0.81, 0.62 and 1.06 mV to @NOISE@, against 0.4 mV wanted. The bias chain still gives most
+of what is left. The noise bench prints each device's share, and the three attempts of the
+redesign, each with its budget, are in `runs/hold_noise_redesign.txt`. A filtered
+amplifier bias reached 0.28 mV at fast there but failed wake-up at slow, so the row stands
+on `signoff/pending`.
 
 The drawn core
 --------------
@@ -231,9 +239,9 @@ Ports
 Commands
 --------
 
-`make` builds the RTL and runs the whole circuit at the typical corner (the cycle
-bench), printing its figures. `make layout` draws the core, and `make pex` extracts it
-and writes the netlist that the benches simulate. `make flow` places and routes the
+`make` builds the RTL, draws the core and extracts it, and runs the whole circuit at the
+typical corner (the cycle bench), printing its figures. @MAKETIME@ `make layout` draws the
+core alone, and `make pex` extracts it and writes the netlist that the benches simulate. `make flow` places and routes the
 sequencer and prints its slack, violations and current. `make model` runs the model at
 tt, slow and fast and draws its plots in `doc/`. `make check` is the test command: it
 builds all three, runs `signoff run` on each configuration in `signoff/` at the same
