@@ -177,6 +177,13 @@ Boost-end kick through the hold filter
    only the bypass's own 0.4 mV goes through the filter (refresh step 0.21 mV at fast,
    ``signoff sim ... cycle --corner fast``).
 
+Wake-up at 2.5 MHz with the narrower filter
+   With the clock at 2.5 MHz the bypass ends 0.8 us before the first opening, while the
+   core is still settling from its turn-on at tt and slow, and the 130 kohm filter left
+   the first wake outside 1.2 mV of its final value (``runs/clock_study_3e17f7e.txt``).
+   The circuit is unchanged for it, and the datasheet now gives the clock as 1.6 to
+   2 MHz.
+
 Turn-on overshoot on the extracted core
    The drawn array puts about 0.35 pF more wiring on c than on a (0.83 against 0.48 pF
    in the extraction), on top of the junctions that the balance capacitor was sized for.
