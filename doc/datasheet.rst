@@ -313,10 +313,13 @@ run at a4eac5b printed every figure of this table the same.
      - extracted core
      - mismatch
 
-The noise row is the project's own and stands unmet on ``signoff/pending``: each opening
-freezes about 0.8 mV rms of the core's noise at tt, so vref steps by about 1.15 mV rms
-from one refresh to the next (the model's 1000-period run below). Three attempts to filter
-it are recorded in ``runs/hold_noise_attempts.txt``. The core's own row, the box TC of
+The noise row is the project's own and stands unmet on ``signoff/pending``. Each opening
+freezes the core's noise behind the hold filter, about 0.5 mV rms at tt, and a refresh
+keeps part of the old value because its two clocks are short against the filter, so vref
+steps by about 0.62 mV rms from one refresh to the next at tt (0.45 and 0.85 mV at slow
+and fast), against 1.15 mV before the filter's redesign (the model's 1000-period run
+below). The attempts, each with its budget of every device's share, are recorded in
+``runs/hold_noise_redesign.txt`` and ``runs/hold_noise_attempts.txt``. The core's own row, the box TC of
 the core loop alone on the extracted core, gave 10.4, 28.4 and 5.4 ppm/C in
 ``signoff run signoff/pea_core.toml`` of the same CI run, with DRC and LVS clean.
 
@@ -477,7 +480,9 @@ counts and resistor strings read from the simulated netlist, the amplifier's off
 gain to vbg, the buffer's offset, the hold node's leakage and capacitance, and .noise of
 the core loop and the buffer. It agrees with a transistor run of the whole circuit in the
 same bench to within 0.044 mV (row model_agreement), and carries what the transistor
-benches cannot. The figures come from the model bench of the same CI run at 2c79145.
+benches cannot. The figures come from the model bench of the same CI run at 2c79145,
+and the hold filter's rows from ``make model`` at 3e17f7e, after the filter's redesign,
+where every other figure is the same.
 
 .. list-table::
    :header-rows: 1
@@ -503,14 +508,18 @@ benches cannot. The figures come from the model bench of the same CI run at 2c79
      - below 0.0001 mV
      - 0.0015 mV
    * - Noise frozen at each opening, estimate
-     - 0.82 mV
-     - 0.61 mV
-     - 1.07 mV
+     - 0.48 mV
+     - 0.36 mV
+     - 0.64 mV
    * - Buffer noise at vref, estimate
      - 0.18 mV
      - 0.14 mV
      - 0.21 mV
    * - Step of vref from one refresh to the next over 1000 periods, rms and largest
+     - 0.62 / 2.45 mV
+     - 0.45 / 1.77 mV
+     - 0.85 / 3.34 mV
+   * - The same before the hold filter's redesign (52 kohm, CI at 2c79145)
      - 1.15 / 4.54 mV
      - 0.86 / 3.41 mV
      - 1.51 / 5.96 mV
@@ -595,8 +604,9 @@ The model's spread of the level and of the box TC over 10,000 parts at tt, with 
 
 .. image:: model_mismatch.png
 
-The held value over 1000 refresh periods at tt, each opening freezing a fresh draw of the
-tracking state's noise, with droop between the openings (model bench at 2c79145):
+The held value over 1000 refresh periods at tt, each opening keeping 16 % of the old
+value and taking the rest from the core with the tracking state's noise, with droop
+between the openings (``make model`` at 3e17f7e):
 
 .. image:: model_refreshes.png
 

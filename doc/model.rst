@@ -94,9 +94,10 @@ Results
 -------
 
 The figures below come from ``make model`` at commit 1a2e544 (``signoff sim
-signoff/peahold.toml model --out build/model -j 2``), on the extracted core. Noise
-figures are estimates from .noise of a stationary state, since ngspice has no periodic
-noise analysis.
+signoff/peahold.toml model --out build/model -j 2``), on the extracted core, and the hold
+filter's rows from ``make model`` at 3e17f7e, after the filter's redesign. Every other
+figure of the second run is the same. Noise figures are estimates from .noise of a
+stationary state, since ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
@@ -162,17 +163,21 @@ noise analysis.
      - -1.6 fA, -0.0002 mV
      - 11.5 fA, 0.0015 mV
    * - noise frozen at each opening, estimate
-     - 0.82 mV
-     - 0.61 mV
-     - 1.07 mV
+     - 0.48 mV
+     - 0.36 mV
+     - 0.64 mV
+   * - hold filter's time constant, fraction of the old value a refresh keeps
+     - 0.54 us, 0.16
+     - 0.65 us, 0.22
+     - 0.45 us, 0.11
    * - buffer noise at vref, estimate
      - 0.18 mV
      - 0.14 mV
      - 0.21 mV
    * - step at a refresh over 1000 periods, rms and largest
-     - 1.15, 4.54 mV
-     - 0.86, 3.41 mV
-     - 1.51, 5.96 mV
+     - 0.62, 2.45 mV
+     - 0.45, 1.77 mV
+     - 0.85, 3.34 mV
    * - mismatch sigma of the held reference
      - 4.35 mV
      - 3.89 mV
@@ -203,9 +208,15 @@ gives 10.4, 28.4 and 5.4 ppm/C for vbg (CI at 94751e1), against 10.5, 28.4 and 5
 from the model. The hold node's current comes out at a few femtoamps of either sign, which
 is the resolution of an operating point, so the droop figure only says that leakage
 moves the held value by under 0.002 mV a period. The droop bench's 0.006 to 0.024 mV is
-larger and is mostly not leakage, as the clock_stop bench showed. The refresh steps are
-the frozen noise of two openings, so their rms is about 1.4 times the estimate at the
-hold node.
+larger and is mostly not leakage, as the clock_stop bench showed.
+
+The switches close for two clocks on a refresh, against the hold filter's time constant,
+so each opening keeps a fraction exp(-1 us / tau) of the old held value and takes the rest
+from the core. The model takes tau from the filter's own noise density at the hold node,
+where it has fallen by 3 dB, and draws each opening's noise so that the held value's
+spread stays the estimate. The steps' rms is then about sqrt(2 (1 - kept)) times the
+estimate: 0.62, 0.45 and 0.85 mV at tt, slow and fast, against 1.15, 0.86 and 1.51 mV
+with the earlier 52 kohm filter, whose openings each froze a fresh draw (1a2e544).
 
 .. image:: model_vref_temperature.png
 
