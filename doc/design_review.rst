@@ -320,7 +320,8 @@ means the finding belongs to a piece of work not yet built, named in the row.
      - serious
      - The main target builds the layout and its extraction first.
      - ``make`` in a fresh clone with an empty HOME
-     - fixed. @X1@
+     - fixed. ``make`` in a fresh clone with an empty HOME built the RTL, the layout and its
+       extraction and ran the cycle bench at tt in 2 min 27 s at 52037c0.
    * - X2
      - R2's 8 units sit together at the end of the last string row while R1's span all four
        rows, so a gradient of sheet resistance across the block moves R1/R2 (about 0.2 mV
