@@ -112,13 +112,13 @@ Each opening freezes the noise of the tracking state on the hold capacitor, so t
 value steps from one refresh to the next. The hold filter in series with the capacitor is
 about 130 kohm (a pole near 0.3 MHz, where the core's noise is still flat), and its bypass,
 which the first wake needs to charge the capacitor, has its own control that lets go two
-clocks before the opening, a clock after the buffer's boost. That took the held noise from
-0.81, 0.62 and 1.06 mV to 0.53, 0.44 and 0.65 mV at tt, slow and fast at the first wake (0.47, 0.36 and 0.62 mV
-at a refresh, `signoff sim ... noise` at 15f49f0), against 0.4 mV wanted. The bias chain still gives most
-of what is left. The noise bench prints each device's share, and the three attempts of the
-redesign, each with its budget, are in `runs/hold_noise_redesign.txt`. A filtered
-amplifier bias reached 0.28 mV at fast there but failed wake-up at slow, so the row stands
-on `signoff/pending`.
+clocks before the opening, a clock after the buffer's boost. That took the held noise
+from 0.81, 0.62 and 1.06 mV to 0.53, 0.44 and 0.65 mV at tt, slow and fast at the first
+wake (0.47, 0.36 and 0.62 mV at a refresh, `signoff sim ... noise` at 15f49f0), against
+0.4 mV wanted. The bias chain still gives most of what is left. The noise bench prints
+each device's share, and the three attempts of the redesign, each with its budget, are
+in `runs/hold_noise_redesign.txt`. A filtered amplifier bias reached 0.28 mV at fast
+there but failed wake-up at slow, so the row stands on `signoff/pending`.
 
 The drawn core
 --------------
@@ -241,11 +241,12 @@ Commands
 --------
 
 `make` builds the RTL, draws the core and extracts it, and runs the whole circuit at the
-typical corner (the cycle bench), printing its figures. In a fresh clone with an empty HOME it took 2 min 27 s on 8 cores at 52037c0, most of it the
-cycle bench. `make layout` draws the
-core alone, and `make pex` extracts it and writes the netlist that the benches simulate. `make flow` places and routes the
-sequencer and prints its slack, violations and current. `make model` runs the model at
-tt, slow and fast and draws its plots in `doc/`. `make check` is the test command: it
+typical corner (the cycle bench), printing its figures. In a fresh clone with an empty
+HOME it took 2 min 27 s on 8 cores at 52037c0, most of it the cycle bench. `make layout`
+draws the core alone, and `make pex` extracts it and writes the netlist that the benches
+simulate. `make flow` places and routes the sequencer and prints its slack, violations
+and current. `make model` runs the model at tt, slow and fast and draws its plots in
+`doc/`. `make check` is the test command: it
 builds all three, runs `signoff run` on each configuration in `signoff/` at the same
 time with the measurement code's tests beside them, prints each log, and then the open
 items of `signoff/pending`.
