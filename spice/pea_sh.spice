@@ -5,11 +5,12 @@
 * noise filter, about 130 kohm
 * With the hold capacitor it makes a pole near 0.3 MHz, where the core's noise density is
 * still flat, so the noise that an opening freezes falls with the square root of the pole.
-* The time constant of about 0.53 us is still short against the two clocks that the filter
-* has after the boost's end on the first wake and the two clocks of a refresh.
+* The time constant of about 0.53 us is still short against the two clocks between the
+* bypass's end and the first opening, and the two clocks of a refresh.
 XRfilter vin filtered vss rppd w=0.5u l=250u b=0
 
-* filter bypass, closed while the first wake charges the capacitor from empty
+* filter bypass, closed while the first wake charges the capacitor from empty, on its own
+* control so that it outlasts the buffer's boost by a clock
 XNbypass filtered bypass vin vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPbypass filtered bypassb vin vdda sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -1,5 +1,5 @@
 * Peahold analog top: core, sample and hold, buffer, bias, reset and shifters
-* The sequencer is RTL. Benches place it in d_cosim between por_n and the ten
+* The sequencer is RTL. Benches place it in d_cosim between por_n and the twelve
 * vddd-domain controls below.
 .subckt peahold vdda vddd vss vref por_n core_on core_onb samp sampb
 + gopen gopenb boost boostb bypass bypassb bufen bufenb
