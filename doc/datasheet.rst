@@ -354,8 +354,8 @@ Timing
 The sequencer runs on the rising edge of clk. en and por_n (the internal power-on reset)
 reset it asynchronously, and a two-flop synchroniser releases the reset on the second
 rising edge after en rises. The first wake does not wait for that release: the core, the
-switches, the guard and the boost turn on with en, so the hold capacitor tracks the core
-from the start. The sample is taken when the switches open (samp falls), five clocks
+switches, the guard, the boost and the hold filter's bypass turn on with en, so the hold
+capacitor tracks the core from the start. The sample is taken when the switches open (samp falls), five clocks
 after the release, which is 3.0 to 3.5 us after en at 2 MHz depending on en's phase
 against the clock. The boost ends three clocks before the opening and the hold filter's
 bypass two clocks before it, the guard closes half a clock after the opening and the core
