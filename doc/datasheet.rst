@@ -80,7 +80,7 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure below comes from ``signoff run signoff/peahold.toml`` at commit 2c79145, run
+Every figure below comes from ``signoff run signoff/peahold.toml`` at commit cf89e24, run
 by ``.ci/run`` on a clean clone, at tt (tt, 3.3 V, 27 C), slow (ss, wcs passives and npn,
 3.0 V, -20 C) and fast (ff, bcs passives and npn, 3.6 V, 85 C), with vddd at 1.2, 1.08
 and 1.32 V. The source column says what was simulated. "Extracted core" means that the
@@ -89,8 +89,7 @@ block as its schematic, junction areas and estimated wire loads included. The bu
 stability runs the buffer alone, so it is marked schematic. "Model" is the Python model
 with its parameters fitted to block runs at the same corner in the same bench, and
 "routed sequencer" is the kit's OpenROAD flow on the RTL. The current at slow and fast
-is printed by the same bench but judged at tt only, as the specification gives it. The CI
-run at a4eac5b printed every figure of this table the same.
+is printed by the same bench but judged at tt only, as the specification gives it.
 
 .. list-table::
    :header-rows: 1
@@ -115,15 +114,15 @@ run at a4eac5b printed every figure of this table the same.
    * - Temperature coefficient, box method
      - -20 to 85 C
      - at most 60 ppm/C
-     - 10.5
-     - 27.8
-     - 5.2
+     - 10.7
+     - 33.0
+     - 5.4
      - extracted core
      - tc
    * - Mismatch sigma of the output
      - 27 C, 30 fixed seeds
      - at most 10 mV
-     - 3.97 mV
+     - 4.01 mV
      -
      -
      - extracted core
@@ -131,17 +130,17 @@ run at a4eac5b printed every figure of this table the same.
    * - Wake-up, en to vref within 1.2 mV of its final value
      - hold capacitor empty or at 1.3 V, en on either side of a clock edge
      - at most 5 us
-     - 2.91 us
-     - 3.60 us
-     - 3.39 us
+     - 2.97 us
+     - 3.90 us
+     - 3.57 us
      - extracted core
      - wakeup
    * - Droop of the held output over one 500 us period
      - 85 C
      - at most 2 mV
-     - 0.006 mV
-     - 0.024 mV
-     - 0.019 mV
+     - 0.012 mV
+     - 0.018 mV
+     - 0.023 mV
      - extracted core
      - droop
    * - Supply rejection while holding
@@ -163,8 +162,8 @@ run at a4eac5b printed every figure of this table the same.
    * - Model against transistors on the held reference
      - same corner
      - at most 2 mV
-     - 0.044 mV
-     - 0.026 mV
+     - 0.045 mV
+     - 0.028 mV
      - 0.016 mV
      - model and extracted core
      - model
@@ -173,7 +172,7 @@ run at a4eac5b printed every figure of this table the same.
      - at least 45 deg
      - 56.6 deg
      - 59.9 deg
-     - 53.0 deg
+     - 52.9 deg
      - extracted core
      - loop
    * - Buffer phase margin into 1 Mohm and 5 pF, each bias mode
@@ -195,25 +194,25 @@ run at a4eac5b printed every figure of this table the same.
    * - Core error at every switch opening
      - first wakes and a refresh
      - at most 0.1 mV
-     - 0.006 mV
-     - 0.008 mV
-     - 0.008 mV
+     - 0.003 mV
+     - 0.007 mV
+     - 0.009 mV
      - extracted core
      - wakeup
    * - First sample after a vdda ramp with en high
      - 1 us ramp
      - at most 1.2 mV
-     - 0.003 mV
-     - 0.050 mV
-     - 0.018 mV
+     - 0.089 mV
+     - 0.196 mV
+     - 0.223 mV
      - extracted core
      - powerup
    * - First sample after a vdda ramp with en high
      - 1 ms ramp
      - at most 1.2 mV
-     - 0.156 mV
-     - 0.173 mV
-     - 0.165 mV
+     - 0.464 mV
+     - 0.766 mV
+     - 0.557 mV
      - extracted core
      - powerup
    * - Nets not driven in power-down, hold node excepted
@@ -228,32 +227,32 @@ run at a4eac5b printed every figure of this table the same.
      - first wake and both refreshes
      - at most 100 mV
      - 40.6 mV
-     - 23.4 mV
+     - 23.3 mV
      - 90.3 mV
      - extracted core
      - cycle
    * - vref outside its levels across a refresh
      - timed and requested
      - at most 0.5 mV
-     - 0.392 mV
-     - 0.384 mV
-     - 0.381 mV
+     - 0.290 mV
+     - 0.303 mV
+     - 0.311 mV
      - extracted core
      - cycle
    * - Net step of vref across a refresh
      - timed and requested
      - at most 0.3 mV
-     - 0.013 mV
-     - 0.055 mV
-     - 0.024 mV
+     - 0.262 mV
+     - 0.178 mV
+     - 0.207 mV
      - extracted core
      - cycle
    * - Noise on the hold node before an opening, estimate
      - 10 Hz to 1 GHz, from .noise
      - at most 0.4 mV
-     - 0.81 mV, missed
-     - 0.62 mV, missed
-     - 1.06 mV, missed
+     - 0.53 mV, missed
+     - 0.44 mV, missed
+     - 0.65 mV, missed
      - extracted core
      - noise
    * - Box TC of the model's held reference
@@ -291,7 +290,7 @@ run at a4eac5b printed every figure of this table the same.
    * - Sequencer current at 2 MHz, estimate
      - typical Liberty
      - at most 1.0 uA
-     - 0.861 uA
+     - 0.870 uA
      -
      -
      - routed sequencer
@@ -299,7 +298,7 @@ run at a4eac5b printed every figure of this table the same.
    * - Stretch: box TC at tt
      -
      - at most 30 ppm/C
-     - 10.5
+     - 10.7
      -
      -
      - extracted core
@@ -307,7 +306,7 @@ run at a4eac5b printed every figure of this table the same.
    * - Stretch: mismatch sigma
      -
      - at most 5 mV
-     - 3.97 mV
+     - 4.01 mV
      -
      -
      - extracted core
@@ -319,8 +318,8 @@ keeps part of the old value because its two clocks are short against the filter,
 steps by about 0.62 mV rms from one refresh to the next at tt (0.45 and 0.85 mV at slow
 and fast), against 1.15 mV before the filter's redesign (the model's 1000-period run
 below). The attempts, each with its budget of every device's share, are recorded in
-``runs/hold_noise_redesign.txt`` and ``runs/hold_noise_attempts.txt``. The core's own row, the box TC of
-the core loop alone on the extracted core, gave 10.4, 28.4 and 5.4 ppm/C in
+``runs/hold_noise_redesign.txt`` and ``runs/hold_noise_attempts.txt``. The core's own
+row, the box TC of the core loop alone on the extracted core, gave 10.4, 28.4 and 5.4 ppm/C in
 ``signoff run signoff/pea_core.toml`` of the same CI run, with DRC and LVS clean.
 
 Supply current
@@ -336,10 +335,10 @@ Supply current
      - 3.52 uA
      - transistors, extracted core (cycle bench)
    * - Sequencer, routed, at 2 MHz
-     - 0.86 uA
+     - 0.87 uA
      - estimate from the flow's power report (flow bench)
    * - Total
-     - 4.38 uA
+     - 4.39 uA
      - sum of the two, against the plan's budget of 4.5 uA
 
 The analog figure is judged at tt, as the specification gives it. The same bench prints
@@ -464,8 +463,8 @@ floating behind the open switches, with the guard tying the node between them to
 so it does not keep its last sample. At the fast corner it fell from 1.156 V to 0.60 V
 within 1 us of en falling and then slowly, to 0.50 V at 20 us and 0.388 V at 688 us (a
 run of the powerdown bench's deck at the fast corner at a5d2f63 with the hold node
-written out). The cause of the fast first step was not traced. At 688 us the powerdown
-bench of the CI run at 2c79145 read 0.557 V at tt, 0.666 V at slow and 0.388 V at fast,
+written out). The cause of the fast first step was not traced. At 617 us the powerdown
+bench of the CI run at cf89e24 read 0.560 V at tt, 0.669 V at slow and 0.392 V at fast,
 with its 1 nA probes on the nets around the hold node. The next first wake does not rely
 on it, because the hold capacitor tracks the core from en, and the wake-up row is met
 from an empty and from a stale 1.3 V hold capacitor.
@@ -479,10 +478,8 @@ one npn13G2 unit (IS with its temperature law and the emission coefficient), the
 counts and resistor strings read from the simulated netlist, the amplifier's offset and
 gain to vbg, the buffer's offset, the hold node's leakage and capacitance, and .noise of
 the core loop and the buffer. It agrees with a transistor run of the whole circuit in the
-same bench to within 0.044 mV (row model_agreement), and carries what the transistor
-benches cannot. The figures come from the model bench of the same CI run at 2c79145,
-and the hold filter's rows from ``make model`` at 3e17f7e, after the filter's redesign,
-where every other figure is the same.
+same bench to within 0.045 mV (row model_agreement), and carries what the transistor
+benches cannot. The figures come from the model bench of the same CI run at cf89e24.
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +541,7 @@ The leakage droop is far below the droop bench's 0.006 to 0.024 mV, so most of w
 droop bench shows is not leakage. The noise figures are estimates from .noise of a
 stationary state, because ngspice has no periodic noise analysis. The mismatch draws
 take the kit's figures for the npn array, the resistor strings, the amplifier and the
-buffer. The model's level sigma is above the mismatch row's 3.97 mV, and its TC spread
+buffer. The model's level sigma is above the mismatch row's 4.01 mV, and its TC spread
 a little wider than the 30-seed tc run at tt (4.2 to 27.9 ppm/C, mean 10.1, in
 ``runs/tc_30_seeds_31be0b4.csv``), so the yields err on the safe side. The slow corner,
 whose nominal TC is the highest, is where parts come nearest the 60 ppm/C limit.
@@ -557,7 +554,7 @@ and routed by the kit's stock OpenROAD flow (``flow/flow.py``). Every control le
 flop, set in reset and ANDed with en and the power-on reset, so no decoding glitch reaches
 a switch or the core, and power-down clears every control at once. Three clock gates keep
 every flop but the request synchroniser and the count's lowest bit off the clock for most
-of HOLD. The figures come from the flow bench of the CI run at 2c79145.
+of HOLD. The figures come from the flow bench of the CI run at cf89e24.
 
 .. list-table::
    :header-rows: 1
@@ -565,15 +562,15 @@ of HOLD. The figures come from the flow bench of the CI run at 2c79145.
    * - Figure
      - Value
    * - Cells and area
-     - 156 cells (27 flops, 3 clock gates), 2506 um2
+     - 173 cells (28 flops, 3 clock gates), 2723 um2
    * - Setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), 5 % derate
-     - 18.661 ns and 19.447 ns
+     - 18.643 ns and 19.440 ns
    * - Hold slack, slow and fast, 5 % derate
-     - 0.296 ns and 0.125 ns
+     - 0.297 ns and 0.125 ns
    * - Routing and antenna violations
      - 0
    * - Current at 2 MHz, estimate (clock tree, flops, logic, leakage)
-     - 0.861 uA (0.168, 0.620, 0.049, 0.025 uA)
+     - 0.870 uA (0.171, 0.622, 0.050, 0.027 uA)
 
 The current is an estimate from OpenSTA's power report at the typical Liberty corner
 (1.2 V, 25 C) with the routed parasitics and the activity of a gate-level run over one
@@ -584,18 +581,18 @@ Plots
 -----
 
 The held reference over temperature, from the model's 1 C sweep at each corner, with the
-transistor runs of the core loop at -20, 27 and 85 C on it (model bench at 2c79145):
+transistor runs of the core loop at -20, 27 and 85 C on it (model bench at cf89e24):
 
 .. image:: model_vref_temperature.png
 
 The first wake at tt, from an empty and from a stale 1.3 V hold capacitor, with en just
-before a clock edge (wakeup bench at 2c79145). The boost ends at 1.5 us and the sample is
-taken at 3.0 us:
+before a clock edge (wakeup bench at cf89e24). The boost ends at 1.5 us, the hold filter's
+bypass at 2.0 us, and the sample is taken at 3.0 us:
 
 .. image:: wakeup.png
 
 The mismatch of the held output over the 30 seeds of the mismatch row at tt (mismatch
-bench at 2c79145):
+bench at cf89e24):
 
 .. image:: mismatch.png
 
@@ -606,12 +603,12 @@ The model's spread of the level and of the box TC over 10,000 parts at tt, with 
 
 The held value over 1000 refresh periods at tt, each opening keeping 16 % of the old
 value and taking the rest from the core with the tracking state's noise, with droop
-between the openings (``make model`` at 3e17f7e):
+between the openings (``make model`` at 3e17f7e, the same figures as the CI run at cf89e24):
 
 .. image:: model_refreshes.png
 
 The supply rejection while holding: a 20 mV peak-to-peak tone at 10 kHz on vdda and what
-reaches vref (psrr bench at tt, 2c79145):
+reaches vref (psrr bench at tt, cf89e24):
 
 .. image:: psrr.png
 

@@ -94,9 +94,10 @@ Results
 -------
 
 The figures below come from ``make model`` at commit 1a2e544 (``signoff sim
-signoff/peahold.toml model --out build/model -j 2``), on the extracted core, and the hold
-filter's rows from ``make model`` at 3e17f7e, after the filter's redesign. Every other
-figure of the second run is the same. Noise figures are estimates from .noise of a
+signoff/peahold.toml model --out build/model -j 2``), on the extracted core, and the
+agreement and the hold filter's rows from ``make model`` at 3e17f7e, after the filter's
+redesign. Every other figure of the second run is the same, and the model bench of the
+CI run at cf89e24 printed the second run's figures. Noise figures are estimates from .noise of a
 stationary state, since ngspice has no periodic noise analysis.
 
 .. list-table::
@@ -115,8 +116,8 @@ stationary state, since ngspice has no periodic noise analysis.
      - 1.16440
      - 1.15553
    * - agreement, model_agreement row, at most 2 mV
-     - 0.044 mV
-     - 0.026 mV
+     - 0.045 mV
+     - 0.028 mV
      - 0.016 mV
    * - model against the core loop at -20, 27 and 85 C, worst
      - 0.044 mV

@@ -34,7 +34,7 @@ Results
 -------
 
 Every figure below comes from the `signoff run` of both configurations at commit
-2c79145, run by `.ci/run` on a clean clone, at the locked corners: tt (tt, 3.3 V, 27 C),
+cf89e24, run by `.ci/run` on a clean clone, at the locked corners: tt (tt, 3.3 V, 27 C),
 slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The core is the drawn and
 extracted one in every bench, and the other blocks are their schematics with junction
 areas and estimated wire loads. The verdicts were SIGNOFF PASS for
@@ -54,31 +54,31 @@ The extraction carries 2856 fF of wiring (signoff's figure in the same run).
 |---|---|---|---|---|---|
 | Held output after each of three samples | 1.05 to 1.30 V | 1.161 V | 1.165 V | 1.156 V | cycle |
 | Average current, load included | at most 6 uA | 3.52 uA | (2.84 uA) | (4.52 uA) | cycle |
-| Box TC, -20 to 85 C, extracted core | at most 60 ppm/C | 10.5 | 27.8 | 5.2 | tc |
-| Mismatch sigma, 30 seeds at 27 C | at most 10 mV | 3.97 mV | | | mismatch |
-| Wake-up, enable to within 1.2 mV, extracted core | at most 5 us | 2.91 us | 3.61 us | 3.39 us | wakeup |
-| Droop over 500 us at 85 C | at most 2 mV | 0.006 mV | 0.024 mV | 0.019 mV | droop |
+| Box TC, -20 to 85 C, extracted core | at most 60 ppm/C | 10.7 | 33.0 | 5.4 | tc |
+| Mismatch sigma, 30 seeds at 27 C | at most 10 mV | 4.01 mV | | | mismatch |
+| Wake-up, enable to within 1.2 mV, extracted core | at most 5 us | 2.97 us | 3.90 us | 3.57 us | wakeup |
+| Droop over 500 us at 85 C | at most 2 mV | 0.012 mV | 0.018 mV | 0.023 mV | droop |
 | Supply rejection at 10 kHz, holding | at least 40 dB | 55.4 dB | 55.2 dB | 55.5 dB | psrr |
-| Core loop phase margin, worst case | at least 45 deg | 56.6 | 59.9 | 53.0 | loop |
+| Core loop phase margin, worst case | at least 45 deg | 56.6 | 59.9 | 52.9 | loop |
 | Buffer phase margin, worst mode | at least 45 deg | 65.1 | 68.6 | 59.4 | loop |
 | Start-up to 1 %, worst block | at most 2.5 us | 1.20 us | 1.60 us | 1.19 us | startup |
-| Core error at every switch opening | at most 0.1 mV | 0.006 mV | 0.008 mV | 0.008 mV | wakeup |
-| First sample after a 1 us vdda ramp with en high | at most 1.2 mV | 0.003 mV | 0.050 mV | 0.018 mV | powerup |
-| First sample after a 1 ms vdda ramp with en high | at most 1.2 mV | 0.156 mV | 0.173 mV | 0.165 mV | powerup |
+| Core error at every switch opening | at most 0.1 mV | 0.003 mV | 0.007 mV | 0.009 mV | wakeup |
+| First sample after a 1 us vdda ramp with en high | at most 1.2 mV | 0.089 mV | 0.196 mV | 0.223 mV | powerup |
+| First sample after a 1 ms vdda ramp with en high | at most 1.2 mV | 0.464 mV | 0.766 mV | 0.557 mV | powerup |
 | Nets not driven in power-down, hold node excepted | 0 | 0 | 0 | 0 | powerdown |
-| vbg above its settled value after each core turn-on | at most 100 mV | 40.6 mV | 23.4 mV | 90.3 mV | cycle |
-| vref outside its levels across a refresh | at most 0.5 mV | 0.392 mV | 0.384 mV | 0.381 mV | cycle |
-| Net step of vref across a refresh | at most 0.3 mV | 0.013 mV | 0.055 mV | 0.024 mV | cycle |
-| Noise on the hold node before an opening | at most 0.4 mV | 0.81 mV, missed | 0.62 mV, missed | 1.06 mV, missed | noise |
-| Model against transistors | at most 2 mV | 0.044 mV | 0.026 mV | 0.016 mV | model |
+| vbg above its settled value after each core turn-on | at most 100 mV | 40.6 mV | 23.3 mV | 90.3 mV | cycle |
+| vref outside its levels across a refresh | at most 0.5 mV | 0.290 mV | 0.303 mV | 0.311 mV | cycle |
+| Net step of vref across a refresh | at most 0.3 mV | 0.262 mV | 0.178 mV | 0.207 mV | cycle |
+| Noise on the hold node before an opening | at most 0.4 mV | 0.53 mV, missed | 0.44 mV, missed | 0.65 mV, missed | noise |
+| Model against transistors | at most 2 mV | 0.045 mV | 0.028 mV | 0.016 mV | model |
 | Model's box TC in 1 C steps, -20 to 85 C | at most 60 ppm/C | 10.5 | 28.4 | 5.5 | model |
 | Failed checks of the sequencer's bench and reset test | 0 | 0 | | | logic |
 | Worst setup or hold slack of the routed sequencer, slow and fast Liberty, 5 % derate | at least 0 ns | 0.125 ns | | | flow |
 | Routing and antenna violations of the routed sequencer | 0 | 0 | | | flow |
-| Sequencer current at 2 MHz, estimate | at most 1.0 uA | 0.861 uA | | | flow |
-| Goal: average current plus the sequencer's | at most 4.5 uA | 4.38 uA | | | cycle, flow |
-| Stretch: box TC at tt | at most 30 ppm/C | 10.5 | | | tc |
-| Stretch: mismatch sigma | at most 5 mV | 3.97 mV | | | mismatch |
+| Sequencer current at 2 MHz, estimate | at most 1.0 uA | 0.870 uA | | | flow |
+| Goal: average current plus the sequencer's | at most 4.5 uA | 4.39 uA | | | cycle, flow |
+| Stretch: box TC at tt | at most 30 ppm/C | 10.7 | | | tc |
+| Stretch: mismatch sigma | at most 5 mV | 4.01 mV | | | mismatch |
 
 The specification gives the TC and wake-up rows on the extracted core, and they are
 marked so. The other rows run the same extracted core. The average current is judged at
@@ -89,9 +89,11 @@ sequencer's layout below), and the goal bounds the sum. The rows from the core e
 every switch opening down are the project's own, except the locked logic rows. The
 wake-up figure is the worst of four first wakes, from an empty and from a stale 1.3 V
 hold capacitor, with en just before and just after a clock edge. The noise figure is an
-estimate from .noise of the tracking state just before an opening, because ngspice has
-no periodic noise analysis. Mismatch reads 3.97 mV on the extracted core against
-3.84 mV on the schematic core at ab4c4a2. The extracted netlist numbers its devices anew,
+estimate from .noise, because ngspice has no periodic noise analysis: a refresh freezes
+the tracking state's noise behind the hold filter, and the first wake what is left of
+the bypassed state's noise after the bypass ends, plus what the filter lets in over its
+last two clocks. Mismatch reads 4.01 mV on the extracted core against 3.84 mV on the
+schematic core at ab4c4a2. The extracted netlist numbers its devices anew,
 so the same seeds may draw other samples, but the cause was not traced further. The
 model fits its parameters to block runs at each corner and meets a run of the whole
 circuit in its tracking state in the same bench (`doc/model.rst`). The logic row counts
@@ -107,6 +109,14 @@ spreads each part's TC.
 Over 30 seeds at tt the box TC ran from 4.2 to 27.9 ppm/C (mean 10.1) in `signoff sim
 ... tc --samples 30` at 31be0b4, against 6.3 to 45.5 ppm/C over 16 seeds on the 16/128
 core in the review of the first landing.
+
+The hold filter's redesign moved some met rows against the CI run at 2c79145, all still
+within their limits. The box TC at slow went from 27.8 to 33.0 ppm/C, the first sample
+after a 1 ms ramp at slow from 0.173 to 0.766 mV, the largest refresh step from 0.055 to
+0.262 mV (at tt, against 0.3 mV) and the wake-up time at slow from 3.61 to 3.90 us. The
+tc and powerup benches and the first refresh step all read the first wake's sample,
+which the narrower filter leaves 0.2 to 0.3 mV from a refresh's, and that is the likely
+cause of the first three. It was not traced further.
 
 Each opening freezes the noise of the tracking state on the hold capacitor, so the held
 value steps from one refresh to the next. The hold filter in series with the capacitor is
@@ -194,15 +204,16 @@ and fails unless both show the same gated edge counts over one period.
 The clock is 500 ns. en, por_n and refresh_req have no clock relation, so their wires are
 bounded to 20 ns with no hold check, and every output must switch within 20 ns of its
 clock edge, far inside the half clock between the guard and the switches. The flow
-repairs both corners at once with a 0.1 ns hold margin. The figures below come from
-`signoff sim signoff/peahold.toml flow --corner tt` at 15ace0c.
+repairs both corners at once with a 0.1 ns hold margin. The figures below come from the
+flow bench of the CI run at cf89e24, with the hold filter's bypass as the sequencer's
+twelfth control.
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack, path delays and recovery included | 18.661 ns | 19.447 ns |
-| Worst hold slack, removal included | 0.296 ns | 0.125 ns |
+| Worst setup slack, path delays and recovery included | 18.643 ns | 19.440 ns |
+| Worst hold slack, removal included | 0.297 ns | 0.125 ns |
 
-The routed block has 156 cells (27 flops and 3 clock gates) in 2506 um2, with no
+The routed block has 173 cells (28 flops and 3 clock gates) in 2723 um2, with no
 violation left by the detailed router and no antenna violation. The flow's own KLayout
 DRC and LVS are not run.
 
@@ -214,11 +225,11 @@ count and one timed refresh. Glitches are not counted.
 
 | Part | Current |
 |---|---|
-| Clock tree, gates included | 0.168 uA |
-| Registers | 0.620 uA |
-| Combinational | 0.049 uA |
-| Leakage | 0.025 uA |
-| Total | 0.861 uA |
+| Clock tree, gates included | 0.171 uA |
+| Registers | 0.622 uA |
+| Combinational | 0.050 uA |
+| Leakage | 0.027 uA |
+| Total | 0.870 uA |
 
 The budget is 1.0 uA (row sequencer_current). Before the clock gates the same flow gave
 2.99 uA (flow bench at f80c004), with 2.39 uA in the registers.
@@ -281,7 +292,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 Run times
 ---------
 
-`.ci/run` on a clean clone took 19 min 43 s on 8 cores at commit 2c79145, and 19 min 10 s
+`.ci/run` on a clean clone with an empty HOME took 17 min 33 s on 8 cores at commit
+cf89e24, after the hold filter's redesign. Before it, it took 19 min 43 s at 2c79145, and 19 min 10 s
 at a4eac5b after the review's mends (the flow bench in its run folder, the model's
 whole-circuit run through the logic's 2 kohm, tested worst-picks), with every figure the
 same. The two
