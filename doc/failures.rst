@@ -177,6 +177,23 @@ Boost-end kick through the hold filter
    only the bypass's own 0.4 mV goes through the filter (refresh step 0.21 mV at fast,
    ``signoff sim ... cycle --corner fast``).
 
+Filtered amplifier bias
+   5 pF on nbias took the bias chain's share of the held noise at fast from 0.54 to
+   0.09 mV, but icore alone charges it, and a booster that stops itself at a level check
+   still left nbias 17 us from arrival at the slow corner, where the benches raise en at
+   8 us, so the first wake there was 9.9 to 110 mV off. A faster booster moved pea_bias's
+   mirror gate through the icore pin and broke the start-up row. vbg also followed the
+   slope of the leg current, about 0.7 mV per %/us, so the leg's turn-on kick on the
+   filtered node put 0.68 to 0.86 mV on the core at every opening until an 11 fF
+   capacitor from onb took its charge back. The filter is not in the circuit (attempt 5 in
+   ``runs/hold_noise_redesign.txt``).
+
+Shunt capacitor on the bias's mirror gate
+   0.3 pF on pea_bias's vp took the held noise at fast to 0.42 mV. Tied to vdda it held vp
+   at vdda through the supply ramp and the bias never started. Tied to vss the bias
+   started, but its currents reached 1 % only 5.7 to 7.8 us after the ramp against the
+   2.5 us of the start-up row. The capacitor is not in the circuit (attempt 6).
+
 Wake-up at 2.5 MHz with the narrower filter
    With the clock at 2.5 MHz the bypass ends 0.8 us before the first opening, while the
    core is still settling from its turn-on at tt and slow, and the 130 kohm filter left
