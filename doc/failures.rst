@@ -178,7 +178,7 @@ Boost-end kick through the hold filter
    ``signoff sim ... cycle --corner fast``).
 
 Filtered amplifier bias
-   5 pF on nbias took the bias chain's share of the held noise at fast from 0.54 to
+   5 pF on nbias took pea_bias's share of the held noise at fast from 0.54 to
    0.09 mV, but icore alone charges it, and a booster that stops itself at a level check
    still left nbias 17 us from arrival at the slow corner, where the benches raise en at
    8 us, so the first wake there was 9.9 to 110 mV off. A faster booster moved pea_bias's
