@@ -83,13 +83,15 @@ foreach level 0 1
   setplot previous
   set spectral = $curplot
   let density = onoise_n.xdut.xsh.xrfilter.nr1 * 1e9
-  wrdata noise_{$case}_filter.txt density
   setplot const
   let tracking_mv = max(tracking_mv, {$operating}.error_mv)
   let core_up = core_up & {$operating}.up
   if $level = 0
     let hold_refresh_mv = {$integrated}.total_mv
     let filter_density_nv = {$spectral}.density[80]
+    setplot $spectral
+    wrdata noise_refresh_filter.txt density
+    setplot const
   else
     let bypass_mv = {$integrated}.total_mv
   end

@@ -50,7 +50,7 @@ echo "first_sample_us = $&first_sample_us"
 echo "release_vdda_v = $&vdda_release"
 
 * The leg is read one clock after por_n releases the core and one clock after the requested
-* refresh turns it on, so both readings carry the same turn-on kick on nbias.
+* refresh turns it on, so both readings fall at the same point of a wake.
 meas tran t_refresh_on when v(xdut.core_on_hv)=1.5 rise=2
 let t_leg_release = t_release + 0.5u
 let t_leg_final = t_refresh_on + 0.5u

@@ -10,7 +10,8 @@ Cddd vddd 0 100p
 
 * A first wake held open: the core turns on at 4 us and the switches close with it, the
 * boost charges the hold capacitor until 9 us, the filter's bypass ends half a microsecond
-* later, and the core then tracks through the filter. The sequencer's own timing plays no part in the held value.
+* later, and the core then tracks through the filter. The sequencer's own timing plays no
+* part in the held value.
 Vcore core_on_s 0 pwl(0 0 4u 0 4.005u {vddd})
 Vcoreb core_onb_s 0 pwl(0 {vddd} 4u {vddd} 4.005u 0)
 Vsamp samp_s 0 pwl(0 0 4u 0 4.005u {vddd})
