@@ -293,7 +293,8 @@ Run times
 ---------
 
 `.ci/run` on a clean clone with an empty HOME took 17 min 33 s on 8 cores at commit
-cf89e24, after the hold filter's redesign. Before it, it took 19 min 43 s at 2c79145, and 19 min 10 s
+cf89e24, after the hold filter's redesign, and 18 min 27 s at ecb033a, a fresh clone with
+a copy of the shared documents beside it, with every figure the same. Before it, it took 19 min 43 s at 2c79145, and 19 min 10 s
 at a4eac5b after the review's mends (the flow bench in its run folder, the model's
 whole-circuit run through the logic's 2 kohm, tested worst-picks), with every figure the
 same. The two
