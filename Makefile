@@ -6,7 +6,7 @@ RTL := rtl/peahold_seq_cosim.sv rtl/peahold_seq.sv
 
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl netlist layout pex layout-png run flow model plots check test signoff clean
+.PHONY: all rtl netlist layout pex layout-png run flow model model-crossing tc-crossing cycle-1ms plots check test signoff clean
 
 all: run
 
@@ -52,9 +52,23 @@ flow:
 	python3 flow/flow.py
 
 # the model at every corner, and its plots for the datasheet
-model: netlist pex
+model: netlist pex model-crossing
 	signoff sim $(CONFIG) model --out build/model -j 2
 	python3 model/plots.py build/model/spec/model doc
+
+# Runs outside CI. The worst passives crossing is ss transistors with bcs resistors and
+# capacitors and a wcs npn, and the tc bench sweeps its own temperature there.
+CROSSING := ss_rc_bcs_hot
+
+model-crossing: netlist pex
+	signoff sim crossings/peahold_crossings.toml model --corner $(CROSSING) --out build/model_crossing
+
+tc-crossing: netlist pex
+	signoff sim crossings/peahold_crossings.toml tc --corner $(CROSSING) --samples 8 -j 4 --out build/tc_crossing
+
+# the whole circuit at the 1 ms setting, against the model's current at that period
+cycle-1ms: rtl netlist pex
+	signoff sim $(CONFIG) cycle --corner tt --at period_setting=1 --out build/cycle_1ms
 
 # the datasheet's plots of transistor runs, from the folders of the last make check
 plots:
