@@ -2,6 +2,7 @@
 """The model bench: block simulations at one corner, the model's fit, and its figures."""
 
 import csv
+from dataclasses import dataclass
 import os
 import pathlib
 import re
@@ -14,7 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import diode, hold, netlist, spread, wrdata  # noqa: E402
+from model import diode, hold, netlist, period, spread, wrdata  # noqa: E402
 from model.core import Bandgap  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
@@ -30,6 +31,17 @@ PARTS = 10000
 SEED = 1
 SWEEP = np.arange(-20, 86, 1.0)
 SETTLED = 20e-6
+
+# refresh run: vref levels as benches/cycle.sp takes them, and the supply current's tolerance
+# for the hold level
+LEVEL_BEFORE = 1e-6
+LEVEL_AFTER = (4e-6, 5e-6)
+HOLD_FROM = 4e-6
+CURRENT_TOLERANCE = 0.01
+HOLD_SETTLED = 1e-3
+EDGE_LEAD = 0.1e-6
+BACK_BEFORE_END = 2e-6
+PERIOD_COLUMNS = (("current", "ua"), ("droop", "mv"), ("droop_85c", "mv"), ("refresh_step", "mv"), ("step_rms", "mv"))
 
 # lines of an ngspice log that void its results
 FAILED = re.compile(r"^\s*(error\b|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -126,6 +138,75 @@ def transistor_vref(folder):
     return last
 
 
+@dataclass
+class RefreshRun:
+    hold_current: float
+    refresh_charge: float
+    step: float
+    hold_time: float
+
+
+def crossings(time, wave, level, rising):
+    """Times at which wave passes level, upward or downward, interpolated."""
+    above = wave >= level
+    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    return [float(time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])) for k in index]
+
+
+def refresh_run(folder):
+    """Hold current, a refresh's charge above it and the refresh's step of vref, from refresh.txt."""
+    wave = table(folder, "refresh.txt", ["v(vref)", "v(xdut.core_on_hv)", "v(xdut.samp_hv)", "supply"],
+                 rising="time", min_rows=100)
+    time, vref, supply = wave["time"], wave["v(vref)"], wave["supply"]
+
+    # core and switch edges: first wake, then the refresh
+    ons = crossings(time, wave["v(xdut.core_on_hv)"], 1.5, True)
+    offs = crossings(time, wave["v(xdut.core_on_hv)"], 1.5, False)
+    closes = crossings(time, wave["v(xdut.samp_hv)"], 1.5, True)
+    opens = crossings(time, wave["v(xdut.samp_hv)"], 1.5, False)
+    if len(ons) != 2 or len(offs) != 2 or len(closes) != 2 or len(opens) != 2:
+        raise BenchError(f"the refresh run shows {len(ons)} core turn-ons, {len(offs)} turn-offs, "
+                         f"{len(closes)} switch closures and {len(opens)} openings, not two of each")
+    turn_on, turn_off = ons[1], offs[1]
+    if not offs[0] < turn_on < closes[1] < opens[1] < turn_off:
+        raise BenchError("the refresh's core and switch edges are out of order")
+    if time[-1] < turn_off + LEVEL_AFTER[1]:
+        raise BenchError(f"the refresh run ends at {time[-1] * 1e6:.2f} us, before the level after the refresh")
+
+    def mean(wave, start, stop):
+        inside = (time > start) & (time < stop)
+        if inside.sum() < 3:
+            raise BenchError(f"fewer than three points between {start * 1e6:g} and {stop * 1e6:g} us")
+        times = np.concatenate([[start], time[inside], [stop]])
+        return float(np.trapezoid(np.interp(times, time, wave), times) / (stop - start))
+
+    # hold current, settled across its window
+    start, stop = offs[0] + HOLD_FROM, turn_on - LEVEL_BEFORE
+    if stop - start < 2e-6:
+        raise BenchError(f"the hold window runs {(stop - start) * 1e6:.2f} us")
+    middle = (start + stop) / 2
+    early, late = mean(supply, start, middle), mean(supply, middle, stop)
+    hold_current = (early + late) / 2
+    if not hold_current > 0 or abs(early - late) > HOLD_SETTLED * hold_current:
+        raise BenchError(f"the hold current moved from {early * 1e6:.5f} to {late * 1e6:.5f} uA across its window")
+
+    # The level shifters' edges lead the core's by a few nanoseconds, so the charge is taken
+    # from just before the core's turn-on to where the current is back at the hold level.
+    away = np.abs(supply - hold_current) > CURRENT_TOLERANCE * hold_current
+    after = np.flatnonzero(away & (time > turn_off))
+    back = time[min(after[-1] + 1, time.size - 1)] if after.size else turn_off
+    if time[-1] - back < BACK_BEFORE_END:
+        raise BenchError(f"the supply current is back at the hold level only at {back * 1e6:.2f} us")
+    inside = (time > turn_on - EDGE_LEAD) & (time < back)
+    times = np.concatenate([[turn_on - EDGE_LEAD], time[inside], [back]])
+    charge = float(np.trapezoid(np.interp(times, time, supply) - hold_current, times))
+
+    # step of vref as the cycle bench takes it, signed
+    before = mean(vref, turn_on - LEVEL_BEFORE, turn_on)
+    after_level = mean(vref, turn_off + LEVEL_AFTER[0], turn_off + LEVEL_AFTER[1])
+    return RefreshRun(hold_current, charge, after_level - before, closes[1] - opens[0])
+
+
 def limits():
     rows = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}
     return rows["tc"]["max"], rows["function"]["min"], rows["function"]["max"], \
@@ -153,6 +234,7 @@ def run():
     held = value(folder, "loop_nominal.txt", "v(vbg)")
     simulate("hold", folder, env["header"], env["netlist"], f".param held={held:.6f}\n")
     simulate("whole", folder, env["header"], env["netlist"])
+    simulate("refresh", folder, env["header"], env["netlist"])
     return evaluate(folder, float(env["temp"]), cells_text)
 
 
@@ -261,6 +343,26 @@ def evaluate(folder, celsius, cells_text):
     figures["step_max_mv"] = hold.largest_step(periods.steps) * 1e3
     figures["held_spread_mv"] = float(periods.held.max() - periods.held.min()) * 1e3
 
+    # each setting of the refresh period
+    run_refresh = refresh_run(folder)
+    run_droop = hold.droop(leakage, capacitance, run_refresh.hold_time)
+    settings = []
+    figures["hold_current_ua"] = run_refresh.hold_current * 1e6
+    figures["refresh_charge_pc"] = run_refresh.refresh_charge * 1e12
+    figures["refresh_step_run_mv"] = run_refresh.step * 1e3
+    for sample_period in period.periods():
+        suffix = period.name(sample_period)
+        droop = hold.droop(leakage, capacitance, sample_period)
+        current = period.average_current(run_refresh.hold_current, run_refresh.refresh_charge, sample_period)
+        step = period.refresh_step(run_refresh.step, run_droop, droop, kept)
+        noise_steps = hold.refreshes(vref_model, hold_noise, droop, PERIODS, SEED, kept).steps
+        figures[f"current_{suffix}_ua"] = current * 1e6
+        figures[f"droop_{suffix}_mv"] = droop * 1e3
+        figures[f"droop_85c_{suffix}_mv"] = hold.droop(leakage_points[85], capacitance, sample_period) * 1e3
+        figures[f"refresh_step_{suffix}_mv"] = abs(step) * 1e3
+        figures[f"step_rms_{suffix}_mv"] = float(np.sqrt(np.mean(noise_steps ** 2))) * 1e3
+        settings.append((sample_period, *(figures[f"{figure}_{suffix}_{unit}"] for figure, unit in PERIOD_COLUMNS)))
+
     # mismatch
     terms = mismatch_terms(bandgap, core, cells_text, folder, loop, offset_at)
     index = int(np.argmin(np.abs(SWEEP - celsius)))
@@ -280,6 +382,10 @@ def evaluate(folder, celsius, cells_text):
     figures["yield_mismatch_pct"] = spread.sigma_row_yield(sigma, sigma_limit, samples) * 100
 
     write_records(folder, nominal, loop_points, buffer_points, periods, level, tcs)
+    with open(folder / "model_periods.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["period_ms"] + [f"{figure}_{unit}" for figure, unit in PERIOD_COLUMNS])
+        out.writerows([f"{p * 1e3:g}"] + [f"{v:.6g}" for v in row] for p, *row in settings)
     return figures
 
 

@@ -84,6 +84,26 @@ def mismatch_plot(runs, out):
     plt.close(fig)
 
 
+def period_plot(runs, out):
+    fig, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.0), dpi=90)
+    for corner in CORNERS:
+        record = columns(runs / corner / "model_periods.csv")
+        left.plot(record["period_ms"], record["current_ua"], "o-", color=COLOURS[corner], label=corner)
+        right.plot(record["period_ms"], [v * 1e3 for v in record["droop_85c_mv"]], "o-", color=COLOURS[corner],
+                   label=corner)
+    for axes in (left, right):
+        axes.set_xscale("log", base=2)
+        axes.set_xticks([0.5, 1, 2, 4], ["0.5", "1", "2", "4"])
+        axes.set_xlabel("refresh period (ms)")
+        axes.grid(alpha=0.3)
+    left.set_ylabel("average current, transistors (uA)")
+    right.set_ylabel("droop at 85 C, leakage (uV)")
+    left.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "model_periods.png")
+    plt.close(fig)
+
+
 def main():
     if len(sys.argv) != 3:
         print("usage: model/plots.py RUNS DOC", file=sys.stderr)
@@ -92,6 +112,7 @@ def main():
     temperature_plot(runs, out)
     refresh_plot(runs, out)
     mismatch_plot(runs, out)
+    period_plot(runs, out)
     return 0
 
 

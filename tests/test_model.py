@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "waveforms"
 sys.path.insert(0, str(ROOT))
 
-from model import bench, diode, hold, netlist, spread, wrdata  # noqa: E402
+from model import bench, diode, hold, netlist, period, spread, wrdata  # noqa: E402
 from model.core import Bandgap  # noqa: E402
 
 # Saturation current of the prototype in "Super-β Bipolar Transistor Equivalent in CMOS
@@ -258,6 +258,82 @@ def test_worst_gap_needs_the_same_points():
         hold.worst_gap({27: 1.16, 85: 1.16}, {27: 1.16})
     with pytest.raises(ValueError):
         hold.worst_gap({}, {})
+
+
+# refresh period
+
+def test_settings_run_from_500us_to_4ms():
+    periods = period.periods()
+    assert periods == pytest.approx([500e-6, 1e-3, 2e-3, 4e-3])
+    assert [period.name(p) for p in periods] == ["500us", "1ms", "2ms", "4ms"]
+
+
+def test_refresh_charge_spreads_over_the_period():
+    assert period.average_current(2.5e-6, 480e-12, 500e-6) == pytest.approx(3.46e-6)
+    shares = [period.average_current(2.5e-6, 480e-12, p) - 2.5e-6 for p in period.periods()]
+    assert shares == pytest.approx([0.96e-6, 0.48e-6, 0.24e-6, 0.12e-6])
+
+
+def test_no_period_fails():
+    with pytest.raises(ValueError):
+        period.average_current(2.5e-6, 480e-12, 0.0)
+
+
+def test_refresh_step_takes_what_the_refresh_does_not_keep_of_the_droop():
+    assert period.refresh_step(0.1e-3, 0.0, 1e-3, kept=0.2) == pytest.approx(0.9e-3)
+    assert period.refresh_step(-0.1e-3, 0.0, 1e-3, kept=0.2) == pytest.approx(0.7e-3)
+    assert period.refresh_step(0.1e-3, 0.0, 1e-3, kept=0.0) == pytest.approx(1.1e-3)
+
+
+def test_refresh_step_at_the_run_droop_is_the_run_step():
+    assert period.refresh_step(0.25e-3, 2e-6, 2e-6, kept=0.16) == pytest.approx(0.25e-3)
+
+
+def test_refresh_step_meets_a_partial_refresh_of_the_drooped_value():
+    level, first, droop, kept = 1.16, 1.1603, 1e-3, 0.3
+    step = period.refresh_step((1 - kept) * (level - first), 0.0, droop, kept)
+    held = kept * (first - droop) + (1 - kept) * level
+    assert held - (first - droop) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("kept", [-0.1, 1.0])
+def test_refresh_step_with_kept_outside_its_range_fails(kept):
+    with pytest.raises(ValueError):
+        period.refresh_step(0.0, 0.0, 1e-3, kept)
+
+
+def refresh_table(path, hold_current=2.5e-6, late=0.0):
+    time = np.arange(0, 38.001e-6, 10e-9)
+    core = ((time > 8e-6) & (time <= 11.5e-6)) | ((time > 26e-6) & (time <= 30e-6))
+    switches = ((time > 8e-6) & (time <= 11e-6)) | ((time > 28.5e-6) & (time <= 29.5e-6))
+    supply = hold_current + 100e-6 * core + late * (time > 36.5e-6)
+    vref = np.where(time > 29.5e-6, 1.1603, 1.16)
+    rows = [" time v(vref) v(xdut.core_on_hv) v(xdut.samp_hv) supply"]
+    rows += [f"{t:.6e} {v:.7f} {3.3 * c:.3f} {3.3 * s:.3f} {i:.6e}"
+             for t, v, c, s, i in zip(time, vref, core, switches, supply)]
+    (path / "refresh.txt").write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_refresh_run_returns_its_hold_current_charge_and_step(tmp_path):
+    run = bench.refresh_run(refresh_table(tmp_path))
+    assert run.hold_current == pytest.approx(2.5e-6)
+    assert run.refresh_charge == pytest.approx(400e-12, rel=1e-2)
+    assert run.step == pytest.approx(0.3e-3)
+    assert run.hold_time == pytest.approx(17.5e-6, abs=20e-9)
+
+
+def test_current_not_back_at_the_hold_level_before_the_end_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="back at the hold level"):
+        bench.refresh_run(refresh_table(tmp_path, late=1e-6))
+
+
+def test_refresh_run_without_its_refresh_fails(tmp_path):
+    refresh_table(tmp_path)
+    lines = (tmp_path / "refresh.txt").read_text().splitlines()
+    (tmp_path / "refresh.txt").write_text("\n".join(lines[:2500]) + "\n")
+    with pytest.raises(bench.BenchError, match="not two of each"):
+        bench.refresh_run(tmp_path)
 
 
 # spread
