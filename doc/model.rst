@@ -4,7 +4,7 @@ The Python model
 The model (``model/``, numpy and scipy) predicts the held reference from the core's own
 equations, with every parameter taken from short block simulations at the same corner.
 It then carries what transistor runs are too long for: the temperature sweep in 1 C
-steps, a thousand refresh periods, and the spread of 10,000 parts. ``python3
+steps, a thousand refresh periods, the longer refresh periods, and the spread of 10,000 parts. ``python3
 model/bench.py`` is the command bench ``model`` in ``benches/peahold_benches.toml``, and
 ``make model`` runs it at tt, slow and fast through ``signoff sim`` and draws the plots
 below.
@@ -74,6 +74,9 @@ extracted one. Nothing is read from another bench or an earlier run.
    * - the transistor run
      - whole.sp: the whole circuit in its tracking state for 14 us, vref averaged over the
        last microsecond and required to lie within 20 uV of the one before
+   * - hold current, a refresh's charge and its step
+     - refresh.sp: the whole circuit through a first wake, 14 us of hold and one refresh,
+       driven by the sequencer's replay in ``benches/sequence.inc``
 
 The held reference of the transistor run is the whole circuit's vref with the switches
 closed, so the comparison leaves out the sampling pedestal. The offsets between -20 and
@@ -226,6 +229,128 @@ The transistor points are the core loop's vbg plus the buffer's offset, from the
 .. image:: model_refreshes.png
 
 .. image:: model_mismatch.png
+
+Refresh period
+--------------
+
+The sequencer's input period[1:0] sets the sample-to-sample period P to 1000 x 2^period
+clocks, which is 500 us, 1 ms, 2 ms and 4 ms at 2 MHz. A transistor run that holds for
+4 ms is far too long for CI, so the model carries the period from one short run of the
+whole circuit at each corner (``model/decks/refresh.sp``, 38 us of transient). The run
+replays a first wake and one refresh with the sequencer's timing at period 0, and gives
+three numbers:
+
+- the hold current, vdda and vddd together, averaged from 4 us after the first wake's core
+  turns off to 1 us before the refresh, and required to agree within 0.1 % between the two
+  halves of that window
+- the charge of a refresh above the hold current, from just before the core's turn-on to
+  where the supply current is back within 1 % of the hold level, which must happen at least
+  2 us before the run ends
+- the first refresh's step of vref, with the levels averaged over the microsecond before
+  the core's turn-on and from 4 to 5 us after its turn-off, as in the cycle bench
+
+The law in ``model/period.py`` is then
+
+.. code-block:: text
+
+   I(P)     = I_hold + Q_refresh / P
+   droop(P) = I_leak P / C_hold
+   step(P)  = step_run + (1 - kept) (droop(P) - droop_run)
+
+with I_leak and C_hold from hold.sp at the corner's temperature, and at 85 C for the row
+below. A refresh keeps the fraction kept of the drooped held value and takes the rest from
+the core, so only (1 - kept) of a longer droop reaches the step. The rest of the first
+refresh's step is the first wake's sample error, which the run measures (step_run, after
+its own 17 us hold with droop_run). Later refreshes settle to a step of droop(P) itself.
+The noise step is the rms step of the 1000-period draw above with droop(P) in place of the
+500 us droop. The current counts the transistors only, so the sequencer's estimate from
+the flow bench must be added to it.
+
+The first wake's sample error depends on where en falls in the clock. The deck therefore
+replays the cycle bench's first wake, in which en comes 0.11 us after a clock edge and the
+core tracks for 7 clocks less 0.11 us. The same deck with a first wake of exactly 6 clocks
+(t_en=8u and t_open=11u, as in the tc bench), run by ngspice with the tt models, gave a
+step of 0.064 mV at tt against 0.261 mV with the cycle bench's timing.
+
+The figures below come from ``signoff sim signoff/peahold.toml model --out
+build/model_check -j 2`` at commit 0b9e29e. The droop is signed, positive when the held
+value falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - hold current (uA)
+     - 2.554
+     - 2.145
+     - 3.160
+   * - charge of a refresh (pC)
+     - 482
+     - 347
+     - 681
+   * - average current at 500 us, 1, 2, 4 ms (uA)
+     - 3.518, 3.036, 2.795, 2.675
+     - 2.840, 2.493, 2.319, 2.232
+     - 4.522, 3.841, 3.500, 3.330
+   * - droop at the corner's temperature (uV)
+     - 0.10, 0.19, 0.38, 0.76
+     - -0.17, -0.34, -0.69, -1.37
+     - 1.48, 2.96, 5.92, 11.83
+   * - droop at 85 C (uV)
+     - 0.53, 1.05, 2.11, 4.21
+     - 0.02, 0.04, 0.08, 0.17
+     - 1.48, 2.96, 5.92, 11.83
+   * - first refresh's step (mV)
+     - 0.261, 0.261, 0.261, 0.262
+     - 0.177, 0.177, 0.177, 0.176
+     - 0.207, 0.208, 0.211, 0.216
+   * - noise step at a refresh, rms (mV)
+     - 0.62 at every period
+     - 0.45 at every period
+     - 0.85 at every period
+
+At 500 us the law meets the cycle bench, which runs the RTL through a whole period:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - average current, model at 500 us (uA)
+     - 3.518
+     - 2.840
+     - 4.522
+   * - average current, cycle bench i_avg_ua (uA)
+     - 3.52
+     - 2.84
+     - 4.52
+   * - refresh step, model at 500 us (mV)
+     - 0.261
+     - 0.177
+     - 0.207
+   * - refresh step, cycle bench refresh_step (mV)
+     - 0.262
+     - 0.178
+     - 0.207
+
+The cycle bench's figures are those of the CI run at cf89e24, and ``signoff sim
+signoff/peahold.toml cycle --corner tt`` at 6718b25 gave 3.5178 uA and 0.262 mV again. The
+cycle bench averages from the first opening to the timed one, so its window holds the
+first wake's last clock and the refresh's first seven in place of one refresh, and the two
+agree to well under 1 %.
+
+The leakage moves the held value by at most 12 uV over 4 ms at 85 C (fast), far inside the
+2 mV of row model_droop_4ms. The droop bench's 0.024 mV over 500 us is larger and is mostly
+not leakage, so scaling it by the period overstates the droop at the longer settings. A
+longer period saves current but leaves the refresh step and the noise step where they are,
+since both are set by the first wake and the frozen noise rather than by the droop.
+
+.. image:: model_periods.png
 
 Spread of the TC against the 30-seed record
 -------------------------------------------
