@@ -20,6 +20,15 @@ Vreq req_source 0 pwl(0 0 30.1u 0 30.11u {vddd} 31.5u {vddd} 31.51u 0 200.1u 0 2
 Rreq req_source refresh_req 1k
 Creq refresh_req 0 20f
 
+* period setting, tied through 1k like en (bit 0 on period0)
+.param period_setting=0
+Vperiod0 period0_source 0 pwl(0 0 1u {vddd*(period_setting-2*floor(period_setting/2))})
+Rperiod0 period0_source period0 1k
+Cperiod0 period0 0 20f
+Vperiod1 period1_source 0 pwl(0 0 1u {vddd*floor(period_setting/2)})
+Rperiod1 period1_source period1 1k
+Cperiod1 period1 0 20f
+
 * 20 ns maximum step: once the clock has stopped and restarted, its edges no longer
 * follow the breakpoints of the sequencer include
 .param steps_from=0

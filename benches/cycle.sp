@@ -15,13 +15,25 @@ Vclock_control clock_control 0 0
 * Supplies rise from zero (no operating point), enable follows once the bias and
 * reset have settled, just after a clock edge, and the request comes 5.1 us after
 * the timed refresh's core turns off, so the requested refresh starts 6.5 us after it,
-* once the timed refresh's window has closed.
+* once the timed refresh's window has closed. The timed refresh comes one period
+* after the first sample, 500 us with period tied low.
+.param refresh_period={500u*pow(2,period_setting)}
 Ven en_source 0 pwl(0 0 12.1u 0 12.11u {vddd})
 Ren en_source en 1k
 Cen en 0 20f
-Vreq req_source 0 pwl(0 0 521.1u 0 521.11u {vddd} 523u {vddd} 523.01u 0)
+Vreq req_source 0 pwl(0 0 {refresh_period+21.1u} 0 {refresh_period+21.11u} {vddd}
++ {refresh_period+23u} {vddd} {refresh_period+23.01u} 0)
 Rreq req_source refresh_req 1k
 Creq refresh_req 0 20f
+
+* period setting, tied through 1k like en (bit 0 on period0)
+.param period_setting=0
+Vperiod0 period0_source 0 pwl(0 0 1u {vddd*(period_setting-2*floor(period_setting/2))})
+Rperiod0 period0_source period0 1k
+Cperiod0 period0 0 20f
+Vperiod1 period1_source 0 pwl(0 0 1u {vddd*floor(period_setting/2)})
+Rperiod1 period1_source period1 1k
+Cperiod1 period1 0 20f
 
 * sequencer and device under test
 * en, low until 12.1 us, holds the RTL in reset
@@ -29,9 +41,11 @@ Creq refresh_req 0 20f
 .include benches/sequencer.inc
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/peahold_seq.vvp"]
 
+.tran 20n {refresh_period+32u} 0 0.25u uic
+
 .control
 save v(vref) v(xdut.vbg) v(xdut.samp_hv) v(xdut.core_on_hv) v(ready) i(vdda) i(vddd)
-tran 20n 532u 0 0.25u uic
+run
 
 * sample instants: falling edges of the switch control
 meas tran t_first when v(xdut.samp_hv)=1.5 fall=1

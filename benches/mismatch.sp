@@ -15,6 +15,15 @@ Ren en_source en 1k
 Cen en 0 20f
 Vreq refresh_req 0 0
 
+* period setting, tied through 1k like en (bit 0 on period0)
+.param period_setting=0
+Vperiod0 period0_source 0 pwl(0 0 1u {vddd*(period_setting-2*floor(period_setting/2))})
+Rperiod0 period0_source period0 1k
+Cperiod0 period0 0 20f
+Vperiod1 period1_source 0 pwl(0 0 1u {vddd*floor(period_setting/2)})
+Rperiod1 period1_source period1 1k
+Cperiod1 period1 0 20f
+
 * en, low until 12.1 us, holds the RTL in reset
 .param steps_from=12u
 .include benches/sequencer.inc

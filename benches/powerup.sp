@@ -17,6 +17,15 @@ Vreq req_source 0 pwl(0 0 {ramp+39.1u} 0 {ramp+39.11u} {vddd} {ramp+41u} {vddd} 
 Rreq req_source refresh_req 1k
 Creq refresh_req 0 20f
 
+* period setting, tied through 1k like en (bit 0 on period0)
+.param period_setting=0
+Vperiod0 period0_source 0 {vddd*(period_setting-2*floor(period_setting/2))}
+Rperiod0 period0_source period0 1k
+Cperiod0 period0 0 20f
+Vperiod1 period1_source 0 {vddd*floor(period_setting/2)}
+Rperiod1 period1_source period1 1k
+Cperiod1 period1 0 20f
+
 * pea_por holds the RTL in reset until vdda is well past half its level
 .param steps_from={0.5u*floor(ramp/1u)}
 .include benches/sequencer.inc

@@ -1,6 +1,8 @@
 * The sequencer RTL between the IP's pins and the analog top. The deck gives the
-* clock's control voltage (0 V runs it, 1 V stops it), the pins en and refresh_req,
-* steps_from (below), and the model line for the compiled RTL (its path must stay in the deck).
+* clock's control voltage (0 V runs it, 1 V stops it), the pins en, refresh_req, period0 and
+* period1, steps_from (below), and the model line for the compiled RTL (its path must stay in
+* the deck). The RTL's input vector din carries, from its top bit, clk, en, refresh_req, por_n,
+* period1 and period0, in the order of the Aseq line.
 
 * clock, a digital source with rising edges at multiples of 0.5 us
 * The RTL cannot step back. A sawtooth puts an analog breakpoint 16 ns before every clock edge,
@@ -13,9 +15,9 @@ Aclock clock_control clk clock_source
 .model clock_source d_osc(cntl_array=[-1 0 0.5 1] freq_array=[2e6 2e6 1 1] duty_cycle=0.5
 + init_phase=180 rise_delay=1n fall_delay=1n)
 
-Ain [en refresh_req por_n] [en_d refresh_req_d por_n_d] logic_in
+Ain [en refresh_req por_n period0 period1] [en_d refresh_req_d por_n_d period0_d period1_d] logic_in
 .model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n)
-Aseq [clk en_d refresh_req_d por_n_d] [core_on_d core_onb_d samp_d sampb_d gopen_d gopenb_d
+Aseq [clk en_d refresh_req_d por_n_d period1_d period0_d] [core_on_d core_onb_d samp_d sampb_d gopen_d gopenb_d
 + boost_d boostb_d bypass_d bypassb_d bufen_d bufenb_d ready_d] sequencer
 Aout [core_on_d core_onb_d samp_d sampb_d gopen_d gopenb_d boost_d boostb_d bypass_d bypassb_d
 + bufen_d bufenb_d ready_d] [core_on_o core_onb_o samp_o sampb_o gopen_o gopenb_o boost_o boostb_o

@@ -13,6 +13,15 @@ Ren vddd en 1k
 Cen en 0 20f
 Vreq refresh_req 0 0
 
+* period setting, tied through 1k like en (bit 0 on period0)
+.param period_setting=0
+Vperiod0 period0_source 0 pwl(0 0 12u 0 22u {vddd*(period_setting-2*floor(period_setting/2))})
+Rperiod0 period0_source period0 1k
+Cperiod0 period0 0 20f
+Vperiod1 period1_source 0 pwl(0 0 12u 0 22u {vddd*floor(period_setting/2)})
+Rperiod1 period1_source period1 1k
+Cperiod1 period1 0 20f
+
 * 20 ns maximum step: the RTL runs while vddd ramps
 .param steps_from=0
 .include benches/sequencer.inc

@@ -19,7 +19,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
-# Clock tree on clk_control alone. clk, clk_half and clk_eighth drive few enough sinks to go
+# Clock tree on clk_control alone. clk and the count's gated clocks drive few enough sinks to go
 # unbuffered, and a tree on clk would add delay buffers that run on every clock to match the
 # gated latencies. The smallest buffer and clusters of 8 (Liberty's fanout limit) serve a
 # 2 MHz clock.

@@ -54,21 +54,30 @@ def metric(path, name):
     return metrics[name]
 
 
-ACTIVITY = ["samples", "period", "ready", "clk_half_edges", "clk_eighth_edges", "clk_control_edges"]
+ACTIVITY = ["setting", "samples", "period", "ready", "clk_half_edges", "clk_eighth_edges",
+            "clk_sixtyfourth_edges", "clk_control_edges"]
+
+# period settings and the names of their figures, 1000 x 2^setting clocks
+SETTINGS = {0: "", 1: "_1ms", 2: "_2ms", 3: "_4ms"}
+BASE_PERIOD = 1000
 
 
-def activity(name, sources):
-    """The activity testbench on the given sources, writing BUILD/activity.vcd."""
+def activity_image(name, sources):
     image = BUILD / f"activity_{name}.vvp"
     run(["iverilog", "-g2012", "-s", "activity_tb", "-o", str(image),
          str(FLOW_DIR / "activity_tb.sv")] + [str(source) for source in sources],
         BUILD / f"iverilog_{name}.log")
-    vcd = BUILD / "activity.vcd"
+    return image
+
+
+def activity(name, image, setting):
+    """The activity testbench at one period setting, writing BUILD/activity_SETTING.vcd."""
+    vcd = BUILD / f"activity_{setting}.vcd"
     vcd.unlink(missing_ok=True)
-    log = BUILD / f"activity_{name}.log"
-    text = run(["vvp", "-n", str(image)], log, cwd=BUILD)
+    log = BUILD / f"activity_{name}_{setting}.log"
+    text = run(["vvp", "-n", str(image), f"+setting={setting}", f"+vcd={vcd.name}"], log, cwd=BUILD)
     if not vcd.is_file():
-        raise FlowError(f"activity run on the {name} wrote no VCD")
+        raise FlowError(f"activity run on the {name} at setting {setting} wrote no VCD")
     return {key: int(value) for key, value in figures(text, ACTIVITY, log).items()}
 
 
@@ -88,35 +97,44 @@ def main():
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
          f"WORK_HOME={BUILD}", f"NUM_CORES={CORES}", "finish"], BUILD / "make.log")
 
-    # activity over one refresh period, on the RTL and then on the routed netlist, whose VCD
-    # the power report reads
-    rtl = activity("rtl", sorted((ROOT / "rtl").glob("*.sv")))
-    netlist = activity("netlist", [results / "6_final.v",
-                                   platform_dir / "verilog" / "sg13g2_stdcell.v"])
-    if netlist != rtl:
-        raise FlowError(f"activity of the routed netlist {netlist} differs from the RTL's {rtl}")
-    if netlist["samples"] != 1 or netlist["period"] != 1000 or netlist["ready"] != 1:
-        raise FlowError("activity run did not see exactly one refresh, 1000 clocks after the "
-                        f"last, with ready high: {netlist}")
+    # activity over one refresh period at each setting, on the RTL and then on the routed
+    # netlist, whose VCD the power report reads
+    rtl_image = activity_image("rtl", sorted((ROOT / "rtl").glob("*.sv")))
+    netlist_image = activity_image("netlist", [results / "6_final.v",
+                                               platform_dir / "verilog" / "sg13g2_stdcell.v"])
+    for setting in SETTINGS:
+        rtl = activity("rtl", rtl_image, setting)
+        netlist = activity("netlist", netlist_image, setting)
+        if netlist != rtl:
+            raise FlowError(f"activity of the routed netlist {netlist} differs from the RTL's {rtl}")
+        clocks = BASE_PERIOD << setting
+        if (netlist["setting"] != setting or netlist["samples"] != 1
+                or netlist["period"] != clocks or netlist["ready"] != 1):
+            raise FlowError(f"activity run at setting {setting} did not see exactly one refresh, "
+                            f"{clocks} clocks after the last, with ready high: {netlist}")
 
-    # timing at each corner alone, power at typical
+    # timing at each corner alone, power at typical for each setting
+    typical = "sg13g2_stdcell_typ_1p20V_25C.lib"
     libraries = {
-        "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
-        "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
-        "typical": "sg13g2_stdcell_typ_1p20V_25C.lib",
+        "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", 0),
+        "fast": ("sg13g2_stdcell_fast_1p32V_m40C.lib", 0),
+        "typical": (typical, 0),
     }
+    libraries.update({f"typical{suffix}": (typical, setting)
+                      for setting, suffix in SETTINGS.items() if setting})
     reports = {}
-    for corner, library in libraries.items():
+    for corner, (library, setting) in libraries.items():
         out = BUILD / "reports" / corner
         out.mkdir(parents=True)
-        env = dict(os.environ, FLOW_CORNER=corner, FLOW_LIB=str(platform_dir / "lib" / library),
+        env = dict(os.environ, FLOW_CORNER=corner.split("_")[0],
+                   FLOW_LIB=str(platform_dir / "lib" / library),
                    FLOW_RESULTS=str(results), FLOW_SDC=str(FLOW_DIR / "peahold_seq.sdc"),
-                   FLOW_OUT=str(out), FLOW_VCD=str(BUILD / "activity.vcd"),
+                   FLOW_OUT=str(out), FLOW_VCD=str(BUILD / f"activity_{setting}.vcd"),
                    FLOW_VCD_SCOPE="activity_tb/dut")
         text = run(["openroad", "-no_init", "-no_splash", "-threads", CORES, "-exit",
                     str(FLOW_DIR / "report.tcl")], out / "openroad.log", env)
         names = ["setup_ns", "hold_ns"]
-        if corner == "typical":
+        if corner.startswith("typical"):
             names += [f"{group}_{part}_w" for group in ("total", "sequential", "combinational", "clock")
                       for part in ("dynamic", "leakage")] + ["antenna_violations"]
         reports[corner] = figures(text, names, out / "openroad.log")
@@ -139,15 +157,18 @@ def main():
     print(f"antenna_violations = {antenna:.0f}")
     print(f"violations = {drc + antenna:.0f}")
     print("Supply current at 2 MHz, an estimate: typical Liberty (1.2 V, 25 C) on the routed netlist")
-    print("and its parasitics, with the activity of a zero-delay gate-level run over the 1000 clocks")
+    print("and its parasitics, with the activity of a zero-delay gate-level run over one period")
     print("from one sample to the next (the HOLD count and one timed refresh, en and por_n high,")
-    print("no refresh request), so glitches are not counted.")
+    print("no refresh request), so glitches are not counted. The parts are those of the")
+    print("1000-clock period (period tied low), and the totals follow for each setting.")
     for group, name in (("clock", "clock_tree"), ("sequential", "registers"),
                         ("combinational", "combinational")):
         print(f"i_{name}_ua = {power[f'{group}_dynamic_w'] / VDD * 1e6:.3f}")
     print(f"i_leakage_ua = {power['total_leakage_w'] / VDD * 1e6:.4f}")
-    total = power["total_dynamic_w"] + power["total_leakage_w"]
-    print(f"i_seq_ua = {total / VDD * 1e6:.3f}")
+    for setting, suffix in SETTINGS.items():
+        setting_power = reports[f"typical{suffix}"]
+        total = setting_power["total_dynamic_w"] + setting_power["total_leakage_w"]
+        print(f"i_seq{suffix}_ua = {total / VDD * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,8 @@
 // Peahold sequencer. It tracks the bandgap core onto the hold capacitor from en on the first
-// wake, samples it again every 1000 clocks or on a request, and keeps the core off while the
-// buffer holds. en or por_n low resets it at once, and each control is one flop ANDed with
-// them, so no decoding glitch reaches the analog side. Clock gates keep most flops off clk
-// through HOLD, and every output still moves on exactly the clock it would without them.
+// wake, samples it again every 1000 x 2^period clocks or on a request, and keeps the core off
+// while the buffer holds. en or por_n low resets it at once, and each control is one flop
+// ANDed with them, so no decoding glitch reaches the analog side. Clock gates keep most flops
+// off clk through HOLD, and every output still moves on exactly the clock it would without them.
 
 `default_nettype none
 
@@ -10,7 +10,7 @@ module peahold_seq #(
     parameter int unsigned FirstSettle  = 5,    // cycles from reset release to the first sample
     parameter int unsigned RefreshWake  = 7,    // cycles from core on to switch opening on a refresh
     parameter int unsigned SampleCycles = 2,    // cycles the switches close on a refresh
-    parameter int unsigned Period       = 1000, // cycles from sample to sample
+    parameter int unsigned Period       = 1000, // cycles from sample to sample with period tied low
     parameter int unsigned ReadyDelay   = 3,    // cycles from the first sample to ready
     parameter int unsigned BoostLead    = 3,    // cycles from the boost's end to the first sample
     parameter int unsigned BypassLead   = 2     // cycles from the hold filter's bypass end to the first sample
@@ -19,6 +19,7 @@ module peahold_seq #(
     input  wire  en,
     input  wire  refresh_req,
     input  wire  por_n,
+    input  wire  [1:0] period,
     output logic core_on,
     output logic core_onb,
     output logic samp,
@@ -41,29 +42,44 @@ module peahold_seq #(
     HOLD   = 2'd3
   } state_t;
 
-  localparam int unsigned HoldCycles = Period - RefreshWake;
-  localparam int CountWidth = $clog2(HoldCycles);
+  // the count is sized from the longest setting
+  localparam int Settings = 4;
+  localparam int unsigned LongestHold = (Period << (Settings - 1)) - RefreshWake;
+  localparam int CountWidth = $clog2(LongestHold);
   localparam int unsigned StepSpan = FirstSettle > RefreshWake ? FirstSettle : RefreshWake;
   localparam int StepWidth = $clog2(StepSpan > ReadyDelay ? StepSpan : ReadyDelay);
-  localparam logic [CountWidth-4:0] LastBlock = (CountWidth-3)'((HoldCycles - 1) >> 3);
 
   // The control clock runs through HOLD's first eight clocks, where step counts on to ready,
-  // and hold_end reads the count's upper bits alone, so the terminal must start a block of eight.
+  // and hold_end reads the count's upper bits alone, so every setting's terminal must start a
+  // block of eight. The period's synchroniser needs four control clocks to pass a word, and
+  // the first wake and every refresh must give it them before the opening.
   if (ReadyDelay > 8) $error("ready falls outside the first eight clocks of HOLD");
   if (BypassLead >= BoostLead || BypassLead < SampleCycles)
     $error("the bypass must end after the boost and no later than the switches' last cycles");
-  if ((HoldCycles - 1) % 8 != 0) $error("the HOLD count's terminal is not on a block of eight");
+  if (FirstSettle + 2 <= 4 || RefreshWake + 1 <= 4)
+    $error("the period's synchroniser cannot settle before an opening");
+  if (CountWidth < 7) $error("the HOLD count is too short for its sixty-fourth gate");
+  for (genvar setting = 0; setting < Settings; setting++) begin : g_setting
+    if ((((Period << setting) - RefreshWake) - 1) % 8 != 0)
+      $error("the HOLD count's terminal of setting %0d is not on a block of eight", setting);
+    if ((Period << setting) - RefreshWake <= 16)
+      $error("HOLD of setting %0d is too short for its first and last blocks", setting);
+  end
 
   logic arst_n;
-  logic clk_half, clk_eighth, clk_control;
-  logic half_en, eighth_en, control_en;
+  logic clk_half, clk_eighth, clk_sixtyfourth, clk_control;
+  logic half_en, eighth_en, sixtyfourth_en, control_en;
   logic sync1, rst_n;
   state_t state, state_next;
   logic [StepWidth-1:0] step, step_next;
   logic hold_low;
   logic [1:0] hold_mid;
-  logic [CountWidth-4:0] hold_high;
+  logic [2:0] hold_high;
+  logic [CountWidth-7:0] hold_top;
+  logic [CountWidth-4:0] hold_block;
+  logic [CountWidth-4:0] last_block;
   logic hold_end;
+  logic [1:0] period_meta, period_sync, period_last, period_stable, period_loaded;
   logic core_q, samp_q, guard_q, boost_q, bypass_q;
   logic [1:0] req_sync;
   logic req_last;
@@ -73,31 +89,35 @@ module peahold_seq #(
 
   // clock gates
   // Outside HOLD every gate is open. In HOLD the half gate opens when the count's bit 0 will
-  // carry, the eighth gate when bits 1 and 2 will, and the control gate in the count's first
-  // and last blocks of eight and while the synchronized request differs from req_last. Reset
-  // moves state, and so the enables, at any time, but every register behind a gate is then
-  // held in reset.
-  assign half_en    = state != HOLD || hold_low;
-  assign eighth_en  = state != HOLD || &hold_mid;
-  assign control_en = state != HOLD
-                      || hold_high == '0
-                      || hold_high == LastBlock
-                      || req_sync[1] != req_last;
+  // carry, the eighth gate when bits 1 and 2 will, the sixty-fourth gate when bits 3 to 5 will,
+  // and the control gate in the count's first and last blocks of eight and while the
+  // synchronized request differs from req_last. Reset moves state, and so the enables, at any
+  // time, but every register behind a gate is then held in reset.
+  assign half_en        = state != HOLD || hold_low;
+  assign eighth_en      = state != HOLD || &hold_mid;
+  assign sixtyfourth_en = state != HOLD || &hold_high;
+  assign control_en     = state != HOLD
+                          || hold_block == '0
+                          || hold_block == last_block
+                          || req_sync[1] != req_last;
 
 `ifdef SYNTHESIS
   sg13g2_lgcp_1 half_gate (.CLK(clk), .GATE(half_en), .GCLK(clk_half));
   sg13g2_lgcp_1 eighth_gate (.CLK(clk_half), .GATE(eighth_en), .GCLK(clk_eighth));
+  sg13g2_lgcp_1 sixtyfourth_gate (.CLK(clk_eighth), .GATE(sixtyfourth_en), .GCLK(clk_sixtyfourth));
   sg13g2_lgcp_1 control_gate (.CLK(clk), .GATE(control_en), .GCLK(clk_control));
 `else
-  logic half_open, eighth_open, control_open;
+  logic half_open, eighth_open, sixtyfourth_open, control_open;
 
   always_latch if (!clk) half_open = half_en;
   always_latch if (!clk_half) eighth_open = eighth_en;
+  always_latch if (!clk_eighth) sixtyfourth_open = sixtyfourth_en;
   always_latch if (!clk) control_open = control_en;
 
-  assign clk_half    = clk & half_open;
-  assign clk_eighth  = clk_half & eighth_open;
-  assign clk_control = clk & control_open;
+  assign clk_half        = clk & half_open;
+  assign clk_eighth      = clk_half & eighth_open;
+  assign clk_sixtyfourth = clk_eighth & sixtyfourth_open;
+  assign clk_control     = clk & control_open;
 `endif
 
   // reset synchronizer
@@ -133,7 +153,48 @@ module peahold_seq #(
     else if (state != HOLD) hold_high <= '0;
     else                    hold_high <= hold_high + 1'b1;
 
-  assign hold_end = hold_high == LastBlock;
+  always_ff @(posedge clk_sixtyfourth or negedge rst_n)
+    if (!rst_n)             hold_top <= '0;
+    else if (state != HOLD) hold_top <= '0;
+    else                    hold_top <= hold_top + 1'b1;
+
+  assign hold_block = {hold_top, hold_high};
+
+  always_comb
+    case (period_loaded)
+      2'd0:    last_block = (CountWidth-3)'(((Period << 0) - RefreshWake - 1) >> 3);
+      2'd1:    last_block = (CountWidth-3)'(((Period << 1) - RefreshWake - 1) >> 3);
+      2'd2:    last_block = (CountWidth-3)'(((Period << 2) - RefreshWake - 1) >> 3);
+      default: last_block = (CountWidth-3)'(((Period << 3) - RefreshWake - 1) >> 3);
+    endcase
+
+  assign hold_end = hold_block == last_block;
+
+  // period setting
+  // Each bit has its own two-flop synchroniser, and period_stable takes a word only once
+  // period_sync has held it for two control clocks, so bits that resolve on different clocks
+  // never pass a word between the old setting and the new. The flops are cleared by arst_n, so
+  // they see the pins from the first edge after en rises, two clocks before the release.
+  // While HOLD stops the control clock a change waits for the next edge that passes, which
+  // is the timed terminal or a request at the latest. The eight control clocks from there to
+  // the opening carry it through, so the next opening loads it.
+  always_ff @(posedge clk_control or negedge arst_n)
+    if (!arst_n) begin
+      period_meta   <= '0;
+      period_sync   <= '0;
+      period_last   <= '0;
+      period_stable <= '0;
+    end else begin
+      period_meta <= period;
+      period_sync <= period_meta;
+      period_last <= period_sync;
+      if (period_sync == period_last) period_stable <= period_sync;
+    end
+
+  // the opening loads the setting for the HOLD that follows
+  always_ff @(posedge clk_control or negedge rst_n)
+    if (!rst_n)                                     period_loaded <= '0;
+    else if (state == SAMPLE && state_next == HOLD) period_loaded <= period_stable;
 
   // state and step
   always_comb begin

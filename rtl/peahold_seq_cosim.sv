@@ -7,15 +7,16 @@
 `default_nettype none
 
 module peahold_seq_cosim (
-    input  wire [3:0]  din,
+    input  wire [5:0]  din,
     output wire [12:0] dout
 );
 
   peahold_seq seq (
-      .clk        (din[3]),
-      .en         (din[2]),
-      .refresh_req(din[1]),
-      .por_n      (din[0]),
+      .clk        (din[5]),
+      .en         (din[4]),
+      .refresh_req(din[3]),
+      .por_n      (din[2]),
+      .period     (din[1:0]),
       .core_on    (dout[12]),
       .core_onb   (dout[11]),
       .samp       (dout[10]),

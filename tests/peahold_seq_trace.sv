@@ -12,7 +12,7 @@ module peahold_seq_trace;
   wire ready;
 
   peahold_seq dut (
-      .clk, .en, .refresh_req, .por_n,
+      .clk, .en, .refresh_req, .por_n, .period(2'b00),
       .core_on, .core_onb, .samp, .sampb, .gopen, .gopenb,
       .boost, .boostb, .bypass, .bypassb, .bufen, .bufenb, .ready
   );
