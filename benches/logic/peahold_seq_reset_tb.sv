@@ -11,10 +11,11 @@ module peahold_seq_reset_tb;
   // one sequencer reset by por_n, one by en
   logic en_por, por_n_por, request_por;
   logic en_en, por_n_en, request_en;
+  logic [1:0] period_por, period_en;
   wire [12:0] outputs_por, outputs_en;
 
   peahold_seq by_por (
-      .clk, .en(en_por), .refresh_req(request_por), .por_n(por_n_por),
+      .clk, .en(en_por), .refresh_req(request_por), .por_n(por_n_por), .period(period_por),
       .core_on(outputs_por[12]), .core_onb(outputs_por[11]), .samp(outputs_por[10]),
       .sampb(outputs_por[9]), .gopen(outputs_por[8]), .gopenb(outputs_por[7]),
       .boost(outputs_por[6]), .boostb(outputs_por[5]), .bypass(outputs_por[4]),
@@ -23,7 +24,7 @@ module peahold_seq_reset_tb;
   );
 
   peahold_seq by_en (
-      .clk, .en(en_en), .refresh_req(request_en), .por_n(por_n_en),
+      .clk, .en(en_en), .refresh_req(request_en), .por_n(por_n_en), .period(period_en),
       .core_on(outputs_en[12]), .core_onb(outputs_en[11]), .samp(outputs_en[10]),
       .sampb(outputs_en[9]), .gopen(outputs_en[8]), .gopenb(outputs_en[7]),
       .boost(outputs_en[6]), .boostb(outputs_en[5]), .bypass(outputs_en[4]),
@@ -72,9 +73,9 @@ module peahold_seq_reset_tb;
     forever #HalfClock clk = ~clk;
   end
 
-  // reset by por_n with en and refresh_req unknown, then a first wake with en already high
+  // reset by por_n with en, refresh_req and period unknown, then a first wake with en already high
   initial begin
-    {en_por, por_n_por, request_por} = 3'bxxx;
+    {en_por, por_n_por, request_por, period_por} = 5'bxxxxx;
     #10 por_n_por = 1'b0;
     #1 armed_por = 1'b1;
     #300 en_por = 1'b1;
@@ -82,18 +83,21 @@ module peahold_seq_reset_tb;
     #500 en_por = 1'b0;
     #400 en_por = 1'b1;
     request_por = 1'b0;
-    #1720 por_n_por = 1'b1;
+    #1200 period_por = 2'b00;
+    #520 por_n_por = 1'b1;
     repeat (600) @(posedge clk);
     #120 request_por = 1'b1;
     repeat (3) @(posedge clk);
     #100 request_por = 1'b0;
 
-    // power-down by en with refresh_req unknown, and a second wake
+    // power-down by en with refresh_req and period unknown, and a second wake
     repeat (500) @(posedge clk);
     #60 en_por = 1'b0;
     request_por = 1'bx;
+    period_por = 2'bxx;
     repeat (4) @(posedge clk);
     #30 request_por = 1'b0;
+    period_por = 2'b00;
     #40 en_por = 1'b1;
 
     // power-down by por_n inside the timed refresh
@@ -103,16 +107,17 @@ module peahold_seq_reset_tb;
     #200 por_n_por = 1'b1;
   end
 
-  // reset by en with por_n and refresh_req unknown
+  // reset by en with por_n, refresh_req and period unknown, then the 1 ms setting
   initial begin
-    {en_en, por_n_en, request_en} = 3'bxxx;
+    {en_en, por_n_en, request_en, period_en} = 5'bxxxxx;
     #20 en_en = 1'b0;
     #1 armed_en = 1'b1;
     #480 por_n_en = 1'b1;
     #200 por_n_en = 1'bx;
     #300 por_n_en = 1'b1;
     #1500 request_en = 1'b0;
-    #1310 en_en = 1'b1;
+    #700 period_en = 2'b01;
+    #610 en_en = 1'b1;
     repeat (1300) @(posedge clk);
     #40 en_en = 1'b0;
     repeat (2) @(posedge clk);
