@@ -61,9 +61,9 @@ module peahold_seq #(
   if (CountWidth < 7) $error("the HOLD count is too short for its sixty-fourth gate");
   for (genvar setting = 0; setting < Settings; setting++) begin : g_setting
     if ((((Period << setting) - RefreshWake) - 1) % 8 != 0)
-      $error("the HOLD count's terminal of setting %0d is not on a block of eight", setting);
+      $error("a setting's HOLD terminal is not on a block of eight");
     if ((Period << setting) - RefreshWake <= 16)
-      $error("HOLD of setting %0d is too short for its first and last blocks", setting);
+      $error("a setting's HOLD is too short for its first and last blocks");
   end
 
   logic arst_n;
