@@ -5,9 +5,10 @@ Peahold is a sampled bandgap reference on IHP SG13G2 for always-on circuits that
 reference of about 1.16 V but cannot afford a bandgap running all the time. A bandgap
 core wakes for a few microseconds, its output is tracked onto a MIM hold capacitor and
 sampled, and the core is switched off again. An always-on low-power buffer drives the held
-value onto ``vref`` until the next refresh, 1000 clock cycles (500 us at 2 MHz) later or
-at once on a request. The core runs about 1 % of the time, so the average current is set
-by the load, the buffer, the always-on bias and the sequencer.
+value onto ``vref`` until the next refresh, 1000 to 8000 clock cycles later (500 us to
+4 ms at 2 MHz, as ``period[1:0]`` sets it) or at once on a request. The core runs about
+1 % of the time at 500 us, so the average current is set by the load, the buffer, the
+always-on bias and the sequencer.
 
 The IP contains the core (an npn array with N = 8 built from 64 and 512 diode-connected
 npn13G2 units, rppd strings and the amplifier's input pair, drawn in
@@ -49,6 +50,11 @@ Ports
      - input
      - vddd
      - asynchronous; a rising edge starts a refresh at once
+   * - period[1:0]
+     - input
+     - vddd
+     - asynchronous; refresh period of 1000 x 2^period clocks (500 us to 4 ms at 2 MHz),
+       taken at the next opening. Tie low for 500 us.
    * - vref
      - output
      - about 1.16 V
@@ -263,6 +269,22 @@ is printed by the same bench but judged at tt only, as the specification gives i
      - 5.5
      - model
      - model
+   * - The model's droop from the hold node's leakage, 4 ms setting
+     - 85 C
+     - at most 2 mV
+     - 0.0042 mV
+     - 0.0002 mV
+     - 0.0118 mV
+     - model
+     - model
+   * - The model's first refresh step after a hold of 4 ms
+     -
+     - at most 0.3 mV
+     - 0.262 mV
+     - 0.176 mV
+     - 0.216 mV
+     - model
+     - model
    * - Failed checks of the sequencer's testbench and reset test
      - RTL
      - 0
@@ -288,9 +310,9 @@ is printed by the same bench but judged at tt only, as the specification gives i
      - routed sequencer
      - flow
    * - Sequencer current at 2 MHz, estimate
-     - typical Liberty
+     - typical Liberty, period 00
      - at most 1.0 uA
-     - 0.870 uA
+     - 0.868 uA
      -
      -
      - routed sequencer
@@ -345,7 +367,79 @@ The analog figure is judged at tt, as the specification gives it. The same bench
 2.84 uA at slow and 4.52 uA at fast. The sequencer runs as RTL in the
 transistor benches and draws nothing there, so its share is the flow's estimate, with the
 activity of a gate-level run over one period. Of the analog current, about 1.16 uA is the
-load itself.
+load itself. The figures above are for the 500 us period, and the next section gives
+every setting.
+
+Refresh period
+--------------
+
+``period[1:0]`` sets the time from one sample to the next to 1000 x 2^period clocks.
+Only the HOLD count changes with it, so the first wake and every refresh look exactly as
+they do at 500 us. The current falls with the period because the core's charge per
+refresh is spread over a longer time, and what the hold node loses to leakage grows with
+it. Every signed-off row runs at period 00. The longer settings are judged by the model,
+which takes the hold state's current, a refresh's charge above it (482 pC at tt, 347 pC at
+slow, 681 pC at fast) and the hold node's leakage from transistor runs at each corner.
+The table gives tt for the current and the worst corner for the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 20 14 10 16 14 10
+
+   * - period[1:0]
+     - Period
+     - Analog current, tt
+     - Sequencer, tt
+     - Total, tt
+     - Droop at 85 C
+     - First refresh step
+     - Held-noise step, rms
+   * - 00
+     - 500 us
+     - 3.52 uA, transistors (model 3.52)
+     - 0.868 uA, flow estimate
+     - 4.39 uA
+     - 0.023 mV, transistors at fast (model's leakage 0.0015 mV)
+     - 0.262 mV, transistors at tt (model 0.261)
+     - 0.85 mV, model at fast
+   * - 01
+     - 1 ms
+     - 3.04 uA, model (transistors 3.04)
+     - 0.837 uA, flow estimate
+     - 3.87 uA
+     - 0.0030 mV, model at fast
+     - 0.261 mV, model at tt
+     - 0.85 mV, model at fast
+   * - 10
+     - 2 ms
+     - 2.80 uA, model
+     - 0.820 uA, flow estimate
+     - 3.62 uA
+     - 0.0059 mV, model at fast
+     - 0.261 mV, model at tt
+     - 0.85 mV, model at fast
+   * - 11
+     - 4 ms
+     - 2.67 uA, model
+     - 0.813 uA, flow estimate
+     - 3.49 uA
+     - 0.0118 mV, model at fast
+     - 0.262 mV, model at tt
+     - 0.85 mV, model at fast
+
+The model's current is 2.84, 2.49, 2.32 and 2.23 uA at slow and 4.52, 3.84, 3.50 and
+3.33 uA at fast for the four settings. At 500 us it meets the cycle bench to within
+0.01 uA at every corner, and one run of the cycle bench at 1 ms, outside CI
+(``make cycle-1ms``), gave 3.04 uA at tt against the model's 3.04 uA.
+
+The transistor droop bench reads 0.023 mV over 500 us at fast, far more than the model's
+leakage droop, so most of it is not leakage (the clock_stop bench shows no change of the
+held value over 100 us of hold with the clock stopped). Scaled with the period it would
+still be only 0.19 mV at 4 ms. The first refresh's step barely moves with the period,
+because it is mostly the first wake's sample error, which depends on where en falls in
+the clock. Later refreshes step by the droop alone. The held-noise step is the noise that
+each opening freezes, from one refresh to the next over the model's 1000 periods, and
+the period does not change it.
 
 Timing
 ------
@@ -381,8 +475,9 @@ A refresh turns the core on seven clocks before its opening and leaves the hold 
 off the core for the first four and a half of them, so the held value is never disturbed
 while the core starts. The guard opens half a clock before the switches close, the
 switches close for the last two clocks, and after the opening the guard closes half a
-clock later and the core one clock later. The timed refresh turns the core on 993 clocks
-after the previous opening, so openings are exactly 1000 clocks (500 us at 2 MHz) apart.
+clock later and the core one clock later. The timed refresh turns the core on
+1000 x 2^period - 7 clocks after the previous opening (993 clocks with period tied low),
+so openings are exactly 1000 x 2^period clocks apart (500 us to 4 ms at 2 MHz).
 A rising edge on refresh_req, first sampled high on rising edge k while holding, turns the
 core on at edge k + 2, and the timed count starts again from that refresh's opening. A
 request that arrives during the first wake or during a refresh, up to its opening, is
@@ -402,6 +497,30 @@ Refresh, with the core turned on at rising edge 0:
 
 en low or por_n low drops every control, bufen and ready at once, without waiting for a
 clock.
+
+period[1:0] has no clock relation. Each bit passes its own two-flop synchroniser, and a
+word is taken once it has read the same on two clocks, so bits that resolve on different
+clocks never pass a setting between the old one and the new. The opening of every sample
+(samp falling) loads the taken word for the HOLD that follows, so a new setting first
+changes the time to the next refresh, never a wake, a track or the core's settle count.
+The synchroniser runs on the gated control clock, which passes every edge from a
+refresh's turn-on to its opening but, in HOLD, only the first eight clocks and the last
+one. A setting on the pins by the fourth rising edge before an opening is loaded there,
+so a change during HOLD's gated stretch is seen at the refresh's turn-on and loaded seven
+clocks later at its opening. One that arrives later than that is loaded at the opening
+after. Bits that change a clock apart near an opening load the old setting or the new
+one there. On the first wake, a setting on the pins when en rises is loaded at the first
+opening. A request still starts a refresh at once, and its opening loads the setting too.
+
+A change from period 00 to 01 during HOLD (not to scale):
+
+.. code-block:: text
+
+   samp        _/-\____________________ ... _______/-\___________ ... ____________/-\_____
+   period      ==00=======X==01=========================================================
+   loaded      ==00=================================|==01===============================
+               opening n                         opening n+1                   opening n+2
+               |<------- 1000 clocks ------------->|<--------- 2000 clocks ---------->|
 
 Usage notes
 -----------
@@ -445,10 +564,22 @@ earlier circuit with a 52 kohm filter ran to 2.5 MHz (``runs/clock_study_bd93629
 Below 1.6 MHz the boost ends later, and the wake-up time grows with it (4.13 us at the
 fast corner at 1.6 MHz).
 The whole-circuit benches (cycle, droop, power-up and power-down) were run at 2 MHz only.
-The refresh period is 1000 clocks, so a slower clock lengthens it and the droop over it
-grows in proportion (the droop row allows 2 mV over 500 us, and the droop bench shows
-0.024 mV at the worst corner). The sequencer's own current grows in proportion to
+The refresh period is counted in clocks, so a slower clock lengthens it and the droop over
+it grows in proportion (the droop row allows 2 mV over 500 us, and the droop bench shows
+0.023 mV at the worst corner). The sequencer's own current grows in proportion to
 the clock.
+
+Choose the refresh period from the current that the system can spend. The longest
+setting (11, 4 ms) saves about 0.9 uA at tt against the specification's 500 us, most of
+it the core's charge per refresh, and the droop from the hold node's leakage stays far
+below a millivolt at every setting. What the longer period costs is the time that vref
+takes to follow a change of the core's value. A refresh comes only once a period, so a
+move of the core's value with temperature or supply reaches vref only at the next
+refresh, up to 4 ms later, or at once after a request on refresh_req. Each refresh also
+moves vref by the noise that its opening freezes (0.62 mV rms at tt), whatever the
+period, so a longer period means fewer of those steps a second. Tie period[1:0] low to
+get the specification's 500 us. A setting may be changed at any time with en high, and
+the new one takes effect from the next opening as described under Timing.
 
 ready rises three clocks after the first sample, once vref is within the wake-up row's
 1.2 mV of its final value, and stays high until en or the power-on reset falls. It does
@@ -544,7 +675,49 @@ take the kit's figures for the npn array, the resistor strings, the amplifier an
 buffer. The model's level sigma is above the mismatch row's 4.01 mV, and its TC spread
 a little wider than the 30-seed tc run at tt (4.2 to 27.9 ppm/C, mean 10.1, in
 ``runs/tc_30_seeds_31be0b4.csv``), so the yields err on the safe side. The slow corner,
-whose nominal TC is the highest, is where parts come nearest the 60 ppm/C limit.
+whose nominal TC is the highest, is where parts come nearest the 60 ppm/C limit among
+the locked corners.
+
+The passives and the npn need not follow the transistors' corner, and the widest TC
+comes at ss transistors with bcs resistors and capacitors and a wcs npn (3.0 V). The
+model was run there once outside CI (``make model-crossing`` at 0978b1b), and the tc
+bench with 8 fixed seeds beside it (``runs/tc_crossing_8_seeds_6718b25.csv``, the command
+of ``make tc-crossing`` at 6718b25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Box TC, nominal
+     - Model over 10,000 parts, mean / standard deviation / 99th percentile
+     - Model's yield against 60 ppm/C
+     - tc bench, 8 seeds
+   * - tt
+     - 10.5 ppm/C
+     - 13.3 / 7.2 / 35.1 ppm/C
+     - 100 %
+     - (30 seeds: 4.2 to 27.9 ppm/C, mean 10.1)
+   * - slow
+     - 28.4 ppm/C
+     - 28.6 / 10.3 / 53.3 ppm/C
+     - 99.89 %
+     -
+   * - fast
+     - 5.5 ppm/C
+     - 10.5 / 5.4 / 28.2 ppm/C
+     - 100 %
+     -
+   * - ss, bcs passives, wcs npn
+     - 46.0 ppm/C
+     - 46.0 / 10.5 / 70.6 ppm/C
+     - 90.96 %
+     - 38.5 to 59.5 ppm/C, mean 48.2, standard deviation 7.3
+
+At that crossing about one part in eleven would miss 60 ppm/C. The 8 seeds lie inside the
+model's spread (their mean is within its 95 % range for 8 parts, 38.7 to 53.3 ppm/C, and
+their standard deviation within 5.2 to 15.9 ppm/C), so the model does not understate
+it. The crossing's nominal TC is the cause, and centring the core for the worst corner
+rather than for tt is the fix, at the core's next redraw.
 
 The sequencer
 -------------
@@ -552,9 +725,11 @@ The sequencer
 The sequencer is synthesisable SystemVerilog on vddd (``rtl/peahold_seq.sv``), placed
 and routed by the kit's stock OpenROAD flow (``flow/flow.py``). Every control leaves one
 flop, set in reset and ANDed with en and the power-on reset, so no decoding glitch reaches
-a switch or the core, and power-down clears every control at once. Three clock gates keep
+a switch or the core, and power-down clears every control at once. Four clock gates keep
 every flop but the request synchroniser and the count's lowest bit off the clock for most
-of HOLD. The figures come from the flow bench of the CI run at cf89e24.
+of HOLD. The HOLD count has 13 bits, enough for the 4 ms setting's 7992 clocks. The
+figures come from the flow bench run alone (``signoff sim signoff/peahold.toml flow``) at
+c5ccf31.
 
 .. list-table::
    :header-rows: 1
@@ -562,19 +737,21 @@ of HOLD. The figures come from the flow bench of the CI run at cf89e24.
    * - Figure
      - Value
    * - Cells and area
-     - 173 cells (28 flops, 3 clock gates), 2723 um2
+     - 226 cells (41 flops, 4 clock gates), 3738 um2
    * - Setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C), 5 % derate
-     - 18.643 ns and 19.440 ns
+     - 18.533 ns and 19.395 ns
    * - Hold slack, slow and fast, 5 % derate
-     - 0.297 ns and 0.125 ns
+     - 0.298 ns and 0.125 ns
    * - Routing and antenna violations
      - 0
-   * - Current at 2 MHz, estimate (clock tree, flops, logic, leakage)
-     - 0.870 uA (0.171, 0.622, 0.050, 0.027 uA)
+   * - Current at 2 MHz, period 00, estimate (clock tree, flops, logic, leakage)
+     - 0.868 uA (0.177, 0.601, 0.054, 0.036 uA)
+   * - Current at 2 MHz, periods 01, 10 and 11, estimate
+     - 0.837, 0.820 and 0.813 uA
 
 The current is an estimate from OpenSTA's power report at the typical Liberty corner
 (1.2 V, 25 C) with the routed parasitics and the activity of a gate-level run over one
-1000-clock period with no request. The flow's own DRC and LVS of the routed block were
+period of each setting with no request. The flow's own DRC and LVS of the routed block were
 not run.
 
 Plots
@@ -600,6 +777,11 @@ The model's spread of the level and of the box TC over 10,000 parts at tt, with 
 30-seed tc run on it:
 
 .. image:: model_mismatch.png
+
+The model's average current (analog part) and leakage droop at 85 C against the refresh
+period at each corner (model bench, ``signoff sim signoff/peahold.toml model`` at 0b9e29e):
+
+.. image:: model_periods.png
 
 The held value over 1000 refresh periods at tt, each opening keeping 16 % of the old
 value and taking the rest from the core with the tracking state's noise, with droop

@@ -372,8 +372,11 @@ means the finding belongs to a piece of work not yet built, named in the row.
      - serious
      - A 13-bit count, sized from the longest period.
      - the logic bench counting each setting over two periods
-     - later, with the programmable refresh period. The sequencer today has one period,
-       1000 clocks, and a 10-bit count.
+     - fixed. The HOLD count has 13 bits, sized from the longest setting, and every
+       setting's terminal is checked at elaboration to start a block of eight. The logic
+       bench timed 29, 50, 31 and 12 periods at the four settings (``signoff sim ...
+       logic`` at eee92ce), and the planted 12-bit count
+       (``tests/cases/period_count_12_bits.patch``) fails it.
    * - Y2
      - A shunt capacitor on the always-on bias slows its start, and the amplifier's detector
        tripped at half the leg's final current, so the reset could release with the leg far
@@ -407,7 +410,13 @@ means the finding belongs to a piece of work not yet built, named in the row.
      - moderate
      - Load a word only once it has been the same for two clocks.
      - the logic bench skewing the two bits across each opening
-     - later, with the programmable refresh period.
+     - fixed. Each bit has its own two-flop synchroniser, and the word is taken only once
+       it has read the same on two control clocks. The logic bench changed the two bits a
+       clock apart, both orders, at offsets of -8 to +1 clocks around first-wake, timed and
+       requested openings, and the next period was always the old setting's or the new
+       one's (``signoff sim ... logic`` at eee92ce). A stable word that follows the
+       synchroniser on every clock (``tests/cases/period_word_unfiltered.patch``) fails
+       it.
    * - Y5
      - Raising icore for less noise moves everything ratioed to it (tail, load headroom,
        pull-up, replica).

@@ -342,7 +342,10 @@ The cycle bench's figures are those of the CI run at cf89e24, and ``signoff sim
 signoff/peahold.toml cycle --corner tt`` at 6718b25 gave 3.5178 uA and 0.262 mV again. The
 cycle bench averages from the first opening to the timed one, so its window holds the
 first wake's last clock and the refresh's first seven in place of one refresh, and the two
-agree to well under 1 %.
+agree to well under 1 %. One run of the cycle bench at the 1 ms setting, outside CI
+(``make cycle-1ms`` at 2084ed7, ``runs/cycle_1ms_2084ed7.txt``), gave 3.0367 uA at tt
+against the model's 3.036 uA, a period of 1000.01 us and a first refresh step of 0.26 mV
+against the model's 0.261 mV.
 
 The leakage moves the held value by at most 12 uV over 4 ms at 85 C (fast), far inside the
 2 mV of row model_droop_4ms. The droop bench's 0.024 mV over 500 us is larger and is mostly
@@ -363,9 +366,15 @@ draws, so the record's 10.1 lies just below, while the record's standard deviati
 inside the model's 4.9 to 9.2. The model's level sigma at tt (4.35 mV) is also above the
 mismatch row's 3.97 mV on the extracted core, so the npn term that drives both is
 probably taken somewhat large. The model therefore errs on the safe side for the yield.
-At slow, where the nominal TC is 28.4 ppm/C, 0.11 % of parts pass 60 ppm/C. The crossing
-of ss transistors with bcs passives, where the review found the widest TC, has not been
-run through the model.
+At slow, where the nominal TC is 28.4 ppm/C, 0.11 % of parts exceed 60 ppm/C. At the
+crossing of ss transistors with bcs resistors and capacitors and a wcs npn, where the
+review found the widest TC, the model gives a nominal 46.0 ppm/C, a mean of 46.0 and a
+standard deviation of 10.5 ppm/C over its 10,000 parts, and a yield of 90.96 % against
+60 ppm/C (``make model-crossing`` at 0978b1b). The tc bench with 8 fixed seeds there gave
+38.5 to 59.5 ppm/C, mean 48.2 and standard deviation 7.3 ppm/C
+(``runs/tc_crossing_8_seeds_6718b25.csv``). Their mean lies inside the model's 95 % range
+for 8 parts (38.7 to 53.3 ppm/C), and their standard deviation inside its 5.2 to
+15.9 ppm/C, so the model agrees with the transistors there too.
 
 Circuit fault
 -------------

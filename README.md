@@ -4,9 +4,10 @@ Peahold
 Peahold is a duty-cycled, sampled bandgap reference on IHP SG13G2 for an always-on
 image-sensor wake-up channel. A bandgap core wakes for a few microseconds, is tracked
 onto a MIM hold capacitor and sampled, and is then switched off. An always-on
-low-power buffer drives the held value onto `vref` until the next refresh, 500 us
-later or on request. The core is on for about 1 % of the time, so the average current
-is set by the load, the buffer, the always-on bias and the sequencer.
+low-power buffer drives the held value onto `vref` until the next refresh, 500 us to
+4 ms later as `period[1:0]` sets it, or on request. The core is on for about 1 % of the
+time at 500 us, so the average current is set by the load, the buffer, the always-on
+bias and the sequencer.
 
 ```
  vdda 3.0-3.6 V                                                      vref
@@ -20,7 +21,8 @@ is set by the load, the buffer, the always-on bias and the sequencer.
        +---------+                            |
             | por_n       +-------------+  +--------+
             +------------>| peahold_seq |->| pea_ls |--> core_on, samp, guard, boost, bypass, bufen (3.3 V)
- clk, en, refresh_req --->|  (vddd)     |--> ready
+ clk, en, refresh_req, -->|  (vddd)     |--> ready
+ period[1:0]              |             |
                           +-------------+
 ```
 
@@ -72,10 +74,12 @@ The extraction carries 2856 fF of wiring (signoff's figure in the same run).
 | Noise on the hold node before an opening | at most 0.4 mV | 0.53 mV, missed | 0.44 mV, missed | 0.65 mV, missed | noise |
 | Model against transistors | at most 2 mV | 0.045 mV | 0.028 mV | 0.016 mV | model |
 | Model's box TC in 1 C steps, -20 to 85 C | at most 60 ppm/C | 10.5 | 28.4 | 5.5 | model |
+| Model's leakage droop over 4 ms (period 11) at 85 C | at most 2 mV | 0.0042 mV | 0.0002 mV | 0.0118 mV | model |
+| Model's first refresh step after 4 ms (period 11) | at most 0.3 mV | 0.262 mV | 0.176 mV | 0.216 mV | model |
 | Failed checks of the sequencer's bench and reset test | 0 | 0 | | | logic |
 | Worst setup or hold slack of the routed sequencer, slow and fast Liberty, 5 % derate | at least 0 ns | 0.125 ns | | | flow |
 | Routing and antenna violations of the routed sequencer | 0 | 0 | | | flow |
-| Sequencer current at 2 MHz, estimate | at most 1.0 uA | 0.870 uA | | | flow |
+| Sequencer current at 2 MHz, period 00, estimate | at most 1.0 uA | 0.868 uA | | | flow |
 | Goal: average current plus the sequencer's | at most 4.5 uA | 4.39 uA | | | cycle, flow |
 | Stretch: box TC at tt | at most 30 ppm/C | 10.7 | | | tc |
 | Stretch: mismatch sigma | at most 5 mV | 4.01 mV | | | mismatch |
@@ -110,6 +114,19 @@ Over 30 seeds at tt the box TC ran from 4.2 to 27.9 ppm/C (mean 10.1) in `signof
 ... tc --samples 30` at 31be0b4, against 6.3 to 45.5 ppm/C over 16 seeds on the 16/128
 core in the review of the first landing.
 
+| TC with mismatch | tt | slow | fast | ss, bcs passives, wcs npn |
+|---|---|---|---|---|
+| Model's yield against 60 ppm/C, 10,000 parts | 100 % | 99.89 % | 100 % | 90.96 % |
+| Model's mean / standard deviation | 13.3 / 7.2 ppm/C | 28.6 / 10.3 ppm/C | 10.5 / 5.4 ppm/C | 46.0 / 10.5 ppm/C |
+| tc bench with fixed seeds | 30 seeds: 4.2 to 27.9 ppm/C, mean 10.1 | | | 8 seeds: 38.5 to 59.5 ppm/C, mean 48.2, standard deviation 7.3 |
+
+The crossing is the widest of the passives against the transistors. It was run outside
+CI, the model by `make model-crossing` at 0978b1b and the tc bench by the command of
+`make tc-crossing` at 6718b25 (`runs/tc_crossing_8_seeds_6718b25.csv`), and the seeds lie
+inside the model's spread. About one part in eleven would miss 60 ppm/C there, because
+the core is centred for tt. The model's figures at the locked corners are those of the
+CI run at cf89e24.
+
 The hold filter's redesign moved some met rows against the CI run at 2c79145, all still
 within their limits. The box TC at slow went from 27.8 to 33.0 ppm/C, the first sample
 after a 1 ms ramp at slow from 0.173 to 0.766 mV, the largest refresh step from 0.055 to
@@ -129,6 +146,35 @@ wake (0.47, 0.36 and 0.62 mV at a refresh, `signoff sim ... noise` at 15f49f0), 
 each device's share, and the three attempts of the redesign, each with its budget, are
 in `runs/hold_noise_redesign.txt`. A filtered amplifier bias reached 0.28 mV at fast
 there but failed wake-up at slow, so the row stands on `signoff/pending`.
+
+Refresh period
+--------------
+
+`period[1:0]` sets the sample-to-sample period to 1000 x 2^period clocks. The sequencer
+synchronises each bit, takes a word once it has read the same on two clocks, and loads
+it at a sample opening, so a new setting moves only the end of the HOLD that follows and
+never shortens a wake, a track or the core's settle count. A request still starts a
+refresh at once. Every bench ties `period[1:0]` through a 1 kohm source, low in every
+signed-off row, and the logic bench times each setting, changes it in every state and
+skews its two bits a clock apart across each opening. The longer settings are judged by
+the model, which takes the hold current, a refresh's charge above it and the hold node's
+leakage from transistor runs at each corner (`doc/model.rst`).
+
+| period[1:0] | Period | Analog current, tt | Sequencer, tt (flow estimate) | Total, tt | Droop at 85 C, worst corner | First refresh step, worst corner | Held-noise step, rms, worst corner |
+|---|---|---|---|---|---|---|---|
+| 00 | 500 us | 3.52 uA, transistors (model 3.52) | 0.868 uA | 4.39 uA | 0.023 mV, transistors (model's leakage 0.0015 mV) | 0.262 mV, transistors (model 0.261) | 0.85 mV, model |
+| 01 | 1 ms | 3.04 uA, model (transistors 3.04) | 0.837 uA | 3.87 uA | 0.0030 mV, model | 0.261 mV, model | 0.85 mV, model |
+| 10 | 2 ms | 2.80 uA, model | 0.820 uA | 3.62 uA | 0.0059 mV, model | 0.261 mV, model | 0.85 mV, model |
+| 11 | 4 ms | 2.67 uA, model | 0.813 uA | 3.49 uA | 0.0118 mV, model | 0.262 mV, model | 0.85 mV, model |
+
+The model's figures are those of `signoff sim signoff/peahold.toml model` at 0b9e29e, the
+sequencer's of the flow bench at c5ccf31, and the transistor figures at 500 us those of
+the results above. The one transistor run at a longer setting, `make cycle-1ms` at
+2084ed7 outside CI (`runs/cycle_1ms_2084ed7.txt`), gave 3.0367 uA at tt against the
+model's 3.036 uA. The droop bench's 0.023 mV at 500 us is mostly not leakage, and scaled
+with the period it would still be only 0.19 mV at 4 ms. The first refresh's step is
+mostly the first wake's sample error, so it barely moves with the period, and the
+held-noise step is the noise that each opening freezes, which the period does not change.
 
 The drawn core
 --------------
@@ -187,14 +233,21 @@ flow bench of `signoff/peahold.toml`, and `make flow` runs it alone in about a m
 
 The sequencer keeps most of its flops off the 2 MHz clock, because each flop draws about
 0.09 uA from its clock pin whether its data changes or not, and HOLD lasts 993 of every
-1000 clocks. Three of the kit's clock gates (sg13g2_lgcp_1) split the clock:
+1000 clocks at the shortest period. Four of the kit's clock gates (sg13g2_lgcp_1) split
+the clock:
 
 | Clock | Flops | Passes an edge |
 |---|---|---|
 | clk | request synchroniser, count bit 0 | always |
 | clk_half | count bits 1 and 2 | outside HOLD, or count bit 0 high |
-| clk_eighth | count bits 3 to 9 | outside HOLD, or count bits 1 and 2 high |
-| clk_control | state, step count, control flops, guard, ready, reset synchroniser, last request | outside HOLD, in the first and last eight clocks of HOLD, or when the synchronised request differs from its last sample |
+| clk_eighth | count bits 3 to 5 | outside HOLD, or count bits 1 and 2 high |
+| clk_sixtyfourth | count bits 6 to 12 | outside HOLD, or count bits 3 to 5 high |
+| clk_control | state, step count, control flops, guard, ready, reset synchroniser, last request, the period's synchroniser, stable word and loaded setting | outside HOLD, in the first eight clocks of HOLD and on its last, or when the synchronised request differs from its last sample |
+
+The HOLD count has 13 bits, because the 4 ms setting must count to 7992. The period's
+synchroniser runs on clk_control, so a change of period[1:0] during HOLD's gated stretch
+waits for the next refresh's turn-on, timed or requested, and is loaded at that refresh's
+opening seven clocks later.
 
 Only flop outputs feed the gates' enables, and a request is seen on the same clock as
 with a free-running clock. The clock tree is built on clk_control alone with the smallest
@@ -205,33 +258,38 @@ The clock is 500 ns. en, por_n and refresh_req have no clock relation, so their 
 bounded to 20 ns with no hold check, and every output must switch within 20 ns of its
 clock edge, far inside the half clock between the guard and the switches. The flow
 repairs both corners at once with a 0.1 ns hold margin. The figures below come from the
-flow bench of the CI run at cf89e24, with the hold filter's bypass as the sequencer's
-twelfth control.
+flow bench run alone (`signoff sim signoff/peahold.toml flow`) at c5ccf31, with
+period[1:0].
 
 | Figure | slow | fast |
 |---|---|---|
-| Worst setup slack, path delays and recovery included | 18.643 ns | 19.440 ns |
-| Worst hold slack, removal included | 0.297 ns | 0.125 ns |
+| Worst setup slack, path delays and recovery included | 18.533 ns | 19.395 ns |
+| Worst hold slack, removal included | 0.298 ns | 0.125 ns |
 
-The routed block has 173 cells (28 flops and 3 clock gates) in 2723 um2, with no
-violation left by the detailed router and no antenna violation. The flow's own KLayout
-DRC and LVS are not run.
+The routed block has 226 cells (41 flops and 4 clock gates) in 3738 um2, with no
+violation left by the detailed router and no antenna violation. Before period[1:0] it
+had 173 cells (28 flops and 3 clock gates) in 2723 um2 (CI at cf89e24). The flow's own
+KLayout DRC and LVS are not run.
 
 The supply current at 2 MHz is an estimate from OpenSTA's power report at the typical
 Liberty corner (1.2 V, 25 C) with the routed parasitics. The activity comes from a
-zero-delay Icarus run of the routed netlist over the 1000 clocks from the end of one
-sample to the end of the next, with en and por_n high and no request, so it is the HOLD
-count and one timed refresh. Glitches are not counted.
+zero-delay Icarus run of the routed netlist over one period, from the end of one sample
+to the end of the next, with en and por_n high and no request, so it is the HOLD count
+and one timed refresh. Glitches are not counted. The parts are those of the 1000-clock
+period.
 
 | Part | Current |
 |---|---|
-| Clock tree, gates included | 0.171 uA |
-| Registers | 0.622 uA |
-| Combinational | 0.050 uA |
-| Leakage | 0.027 uA |
-| Total | 0.870 uA |
+| Clock tree, gates included | 0.177 uA |
+| Registers | 0.601 uA |
+| Combinational | 0.054 uA |
+| Leakage | 0.036 uA |
+| Total, period 00 (500 us) | 0.868 uA |
+| Total, period 01 (1 ms) | 0.837 uA |
+| Total, period 10 (2 ms) | 0.820 uA |
+| Total, period 11 (4 ms) | 0.813 uA |
 
-The budget is 1.0 uA (row sequencer_current). Before the clock gates the same flow gave
+The budget is 1.0 uA (row sequencer_current, at period 00). Before the clock gates the same flow gave
 2.99 uA (flow bench at f80c004), with 2.39 uA in the registers.
 
 Ports
@@ -245,6 +303,7 @@ Ports
 | clk | input | vddd | 2 MHz clock, must run while en is high |
 | en | input | vddd | enable; low powers down everything but the bias and reset |
 | refresh_req | input | vddd | a rising edge starts a refresh at once |
+| period[1:0] | input | vddd | refresh period, 1000 x 2^period clocks (500 us to 4 ms at 2 MHz), taken at the next opening; tied low, 500 us |
 | vref | output | about 1.16 V | held reference, drives 1 Mohm in parallel with 5 pF |
 | ready | output | vddd | high once vref has settled after the first sample |
 
