@@ -315,8 +315,11 @@ typical corner (the cycle bench), printing its figures. In a fresh clone with an
 HOME it took 2 min 27 s on 8 cores at 52037c0, most of it the cycle bench. `make layout`
 draws the core alone, and `make pex` extracts it and writes the netlist that the benches
 simulate. `make flow` places and routes the sequencer and prints its slack, violations
-and current. `make model` runs the model at tt, slow and fast and draws its plots in
-`doc/`. `make check` is the test command: it
+and current. `make model` runs the model at tt, slow and fast and at the worst passives
+crossing, and draws its plots in `doc/`. Three targets run outside CI: `make
+model-crossing` runs the model at that crossing alone (about a minute), `make tc-crossing`
+the tc bench with 8 fixed seeds there (about 10 min on 4 cores), and `make cycle-1ms` the
+cycle bench at the 1 ms setting at tt (about 20 min). `make check` is the test command: it
 builds all three, runs `signoff run` on each configuration in `signoff/` at the same
 time with the measurement code's tests beside them, prints each log, and then the open
 items of `signoff/pending`.
