@@ -319,7 +319,7 @@ and current. `make model` runs the model at tt, slow and fast and at the worst p
 crossing, and draws its plots in `doc/`. Three targets run outside CI: `make
 model-crossing` runs the model at that crossing alone (about a minute), `make tc-crossing`
 the tc bench with 8 fixed seeds there (about 10 min on 4 cores), and `make cycle-1ms` the
-cycle bench at the 1 ms setting at tt (about 20 min). `make check` is the test command: it
+cycle bench at the 1 ms setting at tt (about 4 min). `make check` is the test command: it
 builds all three, runs `signoff run` on each configuration in `signoff/` at the same
 time with the measurement code's tests beside them, prints each log, and then the open
 items of `signoff/pending`.
