@@ -86,7 +86,7 @@ Operating conditions
 Characteristics
 ---------------
 
-Every figure below comes from ``signoff run signoff/peahold.toml`` at commit cf89e24, run
+Every figure below comes from ``signoff run signoff/peahold.toml`` at commit 4a23fee, run
 by ``.ci/run`` on a clean clone, at tt (tt, 3.3 V, 27 C), slow (ss, wcs passives and npn,
 3.0 V, -20 C) and fast (ff, bcs passives and npn, 3.6 V, 85 C), with vddd at 1.2, 1.08
 and 1.32 V. The source column says what was simulated. "Extracted core" means that the
@@ -357,7 +357,7 @@ Supply current
      - 3.52 uA
      - transistors, extracted core (cycle bench)
    * - Sequencer, routed, at 2 MHz
-     - 0.87 uA
+     - 0.868 uA
      - estimate from the flow's power report (flow bench)
    * - Total
      - 4.39 uA
@@ -380,7 +380,8 @@ refresh is spread over a longer time, and what the hold node loses to leakage gr
 it. Every signed-off row runs at period 00. The longer settings are judged by the model,
 which takes the hold state's current, a refresh's charge above it (482 pC at tt, 347 pC at
 slow, 681 pC at fast) and the hold node's leakage from transistor runs at each corner.
-The table gives tt for the current and the worst corner for the rest.
+The table gives tt for the current and the worst corner for the rest, from the model,
+flow and transistor benches of the CI run at 4a23fee.
 
 .. list-table::
    :header-rows: 1
@@ -430,11 +431,13 @@ The table gives tt for the current and the worst corner for the rest.
 The model's current is 2.84, 2.49, 2.32 and 2.23 uA at slow and 4.52, 3.84, 3.50 and
 3.33 uA at fast for the four settings. At 500 us it meets the cycle bench to within
 0.01 uA at every corner, and one run of the cycle bench at 1 ms, outside CI
-(``make cycle-1ms``), gave 3.04 uA at tt against the model's 3.04 uA.
+(``make cycle-1ms`` at 2084ed7, ``runs/cycle_1ms_2084ed7.txt``), gave 3.04 uA at tt
+against the model's 3.04 uA.
 
 The transistor droop bench reads 0.023 mV over 500 us at fast, far more than the model's
-leakage droop, so most of it is not leakage (the clock_stop bench shows no change of the
-held value over 100 us of hold with the clock stopped). Scaled with the period it would
+leakage droop, so most of it is not leakage (the clock_stop bench at tt, ``signoff sim``
+at 3c8463b, read the held value the same to within 1 uV over 100 us of hold with the
+clock stopped). Scaled with the period it would
 still be only 0.19 mV at 4 ms. The first refresh's step barely moves with the period,
 because it is mostly the first wake's sample error, which depends on where en falls in
 the clock. Later refreshes step by the droop alone. The held-noise step is the noise that
@@ -610,7 +613,7 @@ counts and resistor strings read from the simulated netlist, the amplifier's off
 gain to vbg, the buffer's offset, the hold node's leakage and capacitance, and .noise of
 the core loop and the buffer. It agrees with a transistor run of the whole circuit in the
 same bench to within 0.045 mV (row model_agreement), and carries what the transistor
-benches cannot. The figures come from the model bench of the same CI run at cf89e24.
+benches cannot. The figures come from the model bench of the same CI run at 4a23fee.
 
 .. list-table::
    :header-rows: 1
@@ -728,8 +731,7 @@ flop, set in reset and ANDed with en and the power-on reset, so no decoding glit
 a switch or the core, and power-down clears every control at once. Four clock gates keep
 every flop but the request synchroniser and the count's lowest bit off the clock for most
 of HOLD. The HOLD count has 13 bits, enough for the 4 ms setting's 7992 clocks. The
-figures come from the flow bench run alone (``signoff sim signoff/peahold.toml flow``) at
-c5ccf31.
+figures come from the flow bench of the CI run at 4a23fee.
 
 .. list-table::
    :header-rows: 1
@@ -779,7 +781,8 @@ The model's spread of the level and of the box TC over 10,000 parts at tt, with 
 .. image:: model_mismatch.png
 
 The model's average current (analog part) and leakage droop at 85 C against the refresh
-period at each corner (model bench, ``signoff sim signoff/peahold.toml model`` at 0b9e29e):
+period at each corner (``signoff sim signoff/peahold.toml model`` at 0b9e29e, the same
+figures as the CI run at 4a23fee):
 
 .. image:: model_periods.png
 

@@ -36,13 +36,15 @@ Results
 -------
 
 Every figure below comes from the `signoff run` of both configurations at commit
-cf89e24, run by `.ci/run` on a clean clone, at the locked corners: tt (tt, 3.3 V, 27 C),
+4a23fee, run by `.ci/run` on a clean clone, at the locked corners: tt (tt, 3.3 V, 27 C),
 slow (ss, wcs, 3.0 V, -20 C) and fast (ff, bcs, 3.6 V, 85 C). The core is the drawn and
 extracted one in every bench, and the other blocks are their schematics with junction
 areas and estimated wire loads. The verdicts were SIGNOFF PASS for
 `signoff/pea_core.toml` and SIGNOFF OPEN for `signoff/peahold.toml`, where the one item
 that failed, hold_noise, stands on `signoff/pending`. The datasheet,
-`doc/datasheet.rst`, gives the same figures for an integrator.
+`doc/datasheet.rst`, gives the same figures for an integrator. Every row that the CI
+run at cf89e24 had, before period[1:0], gave the same figure at 4a23fee except the
+sequencer's current (0.870 to 0.868 uA).
 
 | Drawn core | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -125,7 +127,7 @@ CI, the model by `make model-crossing` at 0978b1b and the tc bench by the comman
 `make tc-crossing` at 6718b25 (`runs/tc_crossing_8_seeds_6718b25.csv`), and the seeds lie
 inside the model's spread. About one part in eleven would miss 60 ppm/C there, because
 the core is centred for tt. The model's figures at the locked corners are those of the
-CI run at cf89e24.
+CI run at 4a23fee.
 
 The hold filter's redesign moved some met rows against the CI run at 2c79145, all still
 within their limits. The box TC at slow went from 27.8 to 33.0 ppm/C, the first sample
@@ -167,9 +169,8 @@ leakage from transistor runs at each corner (`doc/model.rst`).
 | 10 | 2 ms | 2.80 uA, model | 0.820 uA | 3.62 uA | 0.0059 mV, model | 0.261 mV, model | 0.85 mV, model |
 | 11 | 4 ms | 2.67 uA, model | 0.813 uA | 3.49 uA | 0.0118 mV, model | 0.262 mV, model | 0.85 mV, model |
 
-The model's figures are those of `signoff sim signoff/peahold.toml model` at 0b9e29e, the
-sequencer's of the flow bench at c5ccf31, and the transistor figures at 500 us those of
-the results above. The one transistor run at a longer setting, `make cycle-1ms` at
+The model's and the sequencer's figures are those of the CI run at 4a23fee, as are the
+transistor figures at 500 us. The one transistor run at a longer setting, `make cycle-1ms` at
 2084ed7 outside CI (`runs/cycle_1ms_2084ed7.txt`), gave 3.0367 uA at tt against the
 model's 3.036 uA. The droop bench's 0.023 mV at 500 us is mostly not leakage, and scaled
 with the period it would still be only 0.19 mV at 4 ms. The first refresh's step is
@@ -258,8 +259,7 @@ The clock is 500 ns. en, por_n and refresh_req have no clock relation, so their 
 bounded to 20 ns with no hold check, and every output must switch within 20 ns of its
 clock edge, far inside the half clock between the guard and the switches. The flow
 repairs both corners at once with a 0.1 ns hold margin. The figures below come from the
-flow bench run alone (`signoff sim signoff/peahold.toml flow`) at c5ccf31, with
-period[1:0].
+flow bench of the CI run at 4a23fee, with period[1:0].
 
 | Figure | slow | fast |
 |---|---|---|
@@ -334,7 +334,7 @@ Both models configurations include `benches/peahold_benches.toml`, which lists t
 blocks, the drawn core, the simulator settings and the benches, so the crossings run the
 same benches as CI.
 
-Four planted faults are `[[fault]]` entries, each a patch that signoff applies to a copy
+Six planted faults are `[[fault]]` entries, each a patch that signoff applies to a copy
 of the project, and each must turn a passing check into a failing one.
 
 | Patch | Slip | Caught by |
@@ -343,6 +343,8 @@ of the project, and each must turn a passing check into a failing one.
 | `tests/cases/miller_cap_tenth.patch` | the amplifier's Miller capacitor given l=2.16u for 21.6u, a tenth of its 0.7 pF | core_stability at tt, slow and fast, in `signoff/peahold.toml` |
 | `tests/cases/r2_unit_strapped.patch` | one R2 unit strapped in the layout and shorted in the generator alike, so LVS passes and R2 has 7 units | model_tc at tt, slow and fast, in `signoff/peahold.toml` |
 | `tests/cases/core_off_at_opening.patch` | the core's flop drops the sample term, so the core turns off on the same clock edge that opens the switches | logic_bench, in `signoff/peahold.toml` |
+| `tests/cases/period_count_12_bits.patch` | the HOLD count cut to 12 bits, so the 4 ms setting's terminal wraps and its period is 3904 clocks | logic_bench, in `signoff/peahold.toml` |
+| `tests/cases/period_word_unfiltered.patch` | the period's stable word follows the synchroniser on every clock, so bits a clock apart can load the word between the old setting and the new | logic_bench, in `signoff/peahold.toml` |
 
 The project needs `signoff`, the sign-off command installed on the design machines,
 besides ngspice 45, Icarus Verilog 13, KLayout, the IHP SG13G2 kit in `$PDK_ROOT`,
@@ -354,21 +356,24 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 Run times
 ---------
 
-`.ci/run` on a clean clone with an empty HOME took 17 min 33 s on 8 cores at commit
-cf89e24, after the hold filter's redesign, and 18 min 27 s at ecb033a, a fresh clone with
-a copy of the shared documents beside it, with every figure the same. Before it, it took 19 min 43 s at 2c79145, and 19 min 10 s
-at a4eac5b after the review's mends (the flow bench in its run folder, the model's
-whole-circuit run through the logic's 2 kohm, tested worst-picks), with every figure the
-same. The two
-configurations run at the same time, with the tests beside them. `signoff run
-signoff/pea_core.toml` took about 4 min (DRC 10 s, extraction 14 s, LVS 15 s, core_tc
-181 s for its three corners, the layout fault 23 s). `signoff run signoff/peahold.toml`
-took 1018 s for its rows and 142 s for its three faults, and the tests took 250 s, most
-of it the power-down bench's own test. With 676 npn units every time step of the whole
+`.ci/run` on a fresh clone with a copy of the shared documents beside it and an empty
+HOME took 19 min 7 s on 8 cores at commit 4a23fee, with period[1:0], the model's refresh
+run and five faults. `signoff run signoff/pea_core.toml` took about 3 min (DRC 9 s,
+extraction 12 s, LVS 12 s, core_tc 136 s for its three corners, the layout fault 20 s),
+`signoff run signoff/peahold.toml` took 876 s for its rows and 252 s for its five
+faults, and the tests took 219 s. Before period[1:0] it took 17 min 33 s at cf89e24,
+after the hold filter's redesign, and 18 min 27 s at ecb033a, a fresh clone with a copy
+of the shared documents beside it, with every figure the same. Before it, it took
+19 min 43 s at 2c79145, and 19 min 10 s at a4eac5b after the review's mends (the flow
+bench in its run folder, the model's whole-circuit run through the logic's 2 kohm,
+tested worst-picks), with every figure the same. The two configurations run at the same
+time, with the tests beside them. At cf89e24 `signoff run signoff/peahold.toml` took
+1018 s for its rows and 142 s for its three faults, and the tests took 250 s, most of it
+the power-down bench's own test. With 676 npn units every time step of the whole
 circuit is costly, and the extracted core costs more again: on the schematic core a
 core_tc run at tt took 92 s, and on the extracted core 123 s (doc/failures.rst, run time
-of the extracted core). The model bench takes about 2 min a corner, the flow bench about
-a minute and the logic bench 5 s. The run at 94751e1, before the model, the logic and
+of the extracted core). The model bench takes about 2 to 3 min a corner, the flow bench
+about a minute and the logic bench about 30 s. The run at 94751e1, before the model, the logic and
 the flow were added, took 26 min 48 s with the same analog benches. The cause of the
 difference was not traced.
 
