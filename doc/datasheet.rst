@@ -437,8 +437,7 @@ against the model's 3.04 uA.
 The transistor droop bench reads 0.023 mV over 500 us at fast, far more than the model's
 leakage droop, so most of it is not leakage (the clock_stop bench at tt, ``signoff sim``
 at 3c8463b, read the held value the same to within 1 uV over 100 us of hold with the
-clock stopped). Scaled with the period it would
-still be only 0.19 mV at 4 ms. The first refresh's step barely moves with the period,
+clock stopped). Scaled with the period it would still be only 0.19 mV at 4 ms. The first refresh's step barely moves with the period,
 because it is mostly the first wake's sample error, which depends on where en falls in
 the clock. Later refreshes step by the droop alone. The held-noise step is the noise that
 each opening freezes, from one refresh to the next over the model's 1000 periods, and
