@@ -353,7 +353,7 @@ means the finding belongs to a piece of work not yet built, named in the row.
      - the model's TC yield figures
      - done as the fix says, and the room is as small as the review found. The model's TC
        yield against 60 ppm/C is 100, 99.89 and 100 % at tt, slow and fast (the model bench
-       of CI) and 90.96 % at the crossing (mean 46.0, standard deviation 10.5 ppm/C,
+       of the CI run at 4a23fee) and 90.96 % at the crossing (mean 46.0, standard deviation 10.5 ppm/C,
        ``make model-crossing`` at 0978b1b). The tc bench with 8 fixed seeds there gave 38.5
        to 59.5 ppm/C (mean 48.2, standard deviation 7.3, the command of ``make tc-crossing`` at 6718b25,
        ``runs/tc_crossing_8_seeds_6718b25.csv``), inside the model's spread. Raising the

@@ -312,7 +312,8 @@ Commands
 
 `make` builds the RTL, draws the core and extracts it, and runs the whole circuit at the
 typical corner (the cycle bench), printing its figures. In a fresh clone with an empty
-HOME it took 2 min 27 s on 8 cores at 52037c0, most of it the cycle bench. `make layout`
+HOME it took 2 min 27 s on 8 cores at 52037c0 and 2 min 16 s at ef00789, most of it the
+cycle bench. `make layout`
 draws the core alone, and `make pex` extracts it and writes the netlist that the benches
 simulate. `make flow` places and routes the sequencer and prints its slack, violations
 and current. `make model` runs the model at tt, slow and fast and at the worst passives
@@ -358,7 +359,8 @@ Run times
 
 `.ci/run` on a fresh clone with a copy of the shared documents beside it and an empty
 HOME took 19 min 7 s on 8 cores at commit 4a23fee, with period[1:0], the model's refresh
-run and five faults. `signoff run signoff/pea_core.toml` took about 3 min (DRC 9 s,
+run and five faults, and 20 min 3 s at ef00789, after the documents' review, with every
+figure the same. `signoff run signoff/pea_core.toml` took about 3 min (DRC 9 s,
 extraction 12 s, LVS 12 s, core_tc 136 s for its three corners, the layout fault 20 s),
 `signoff run signoff/peahold.toml` took 876 s for its rows and 252 s for its five
 faults, and the tests took 219 s. Before period[1:0] it took 17 min 33 s at cf89e24,
