@@ -29,6 +29,12 @@ def figure():
     return fig, axes
 
 
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def temperature_plot(runs, out):
     fig, axes = figure()
     for corner in CORNERS:
@@ -41,9 +47,7 @@ def temperature_plot(runs, out):
     axes.set_ylabel("held reference (V)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, ncol=3)
-    fig.tight_layout()
-    fig.savefig(out / "model_vref_temperature.png")
-    plt.close(fig)
+    save(fig, out / "model_vref_temperature.png")
 
 
 def refresh_plot(runs, out):
@@ -59,9 +63,7 @@ def refresh_plot(runs, out):
     right.hist(steps, bins=30, color="tab:blue")
     right.set_xlabel("step at a refresh (mV)")
     right.set_ylabel("periods")
-    fig.tight_layout()
-    fig.savefig(out / "model_refreshes.png")
-    plt.close(fig)
+    save(fig, out / "model_refreshes.png")
 
 
 def mismatch_plot(runs, out):
@@ -79,9 +81,7 @@ def mismatch_plot(runs, out):
     right.set_xlabel("box TC (ppm/C)")
     right.set_ylabel("density")
     right.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "model_mismatch.png")
-    plt.close(fig)
+    save(fig, out / "model_mismatch.png")
 
 
 def period_plot(runs, out):
@@ -99,9 +99,7 @@ def period_plot(runs, out):
     left.set_ylabel("average current, transistors (uA)")
     right.set_ylabel("droop at 85 C, leakage (uV)")
     left.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out / "model_periods.png")
-    plt.close(fig)
+    save(fig, out / "model_periods.png")
 
 
 def main():
