@@ -558,6 +558,18 @@ module peahold_seq_tb;
     end
   endtask
 
+  // The setting changes in the clock before edge opening - lead of the next timed opening,
+  // which must load the new word, or either word when new_only is clear.
+  task automatic change_ahead_of_opening(input int lead, input bit new_only, input int phase);
+    logic [1:0] old_word;
+    int opening;
+    old_word = period;
+    opening = next_opening();
+    fork check_loaded(opening, old_word, other(old_word), new_only, -1, 0); join_none
+    change_before(opening - lead, other(old_word), phase);
+    until_edge(opening + 2, 100);
+  endtask
+
   // a change of setting in each state, each followed by the period that it can set
   task automatic changes_everywhere();
     logic [1:0] old_word;
@@ -610,13 +622,7 @@ module peahold_seq_tb;
     past_next_opening();
 
     // late in HOLD, the control clock stopped or at the terminal
-    for (int lead = 9; lead >= 7; lead--) begin
-      old_word = period;
-      opening = next_opening();
-      fork check_loaded(opening, old_word, other(old_word), 1'b1, -1, 0); join_none
-      change_before(opening - lead, other(old_word), 420);
-      until_edge(opening + 2, 100);
-    end
+    for (int lead = 9; lead >= 7; lead--) change_ahead_of_opening(lead, 1'b1, 420);
     past_next_opening();
 
     // in the stopped stretch, then a request
@@ -629,13 +635,7 @@ module peahold_seq_tb;
     past_next_opening();
 
     // in each clock of a timed refresh's WAKE and SAMPLE, and the clock of its opening
-    for (int lead = 6; lead >= 0; lead--) begin
-      old_word = period;
-      opening = next_opening();
-      fork check_loaded(opening, old_word, other(old_word), 1'b0, -1, 0); join_none
-      change_before(opening - lead, other(old_word), 340);
-      until_edge(opening + 2, 100);
-    end
+    for (int lead = 6; lead >= 0; lead--) change_ahead_of_opening(lead, 1'b0, 340);
     past_next_opening();
 
     // the same in a requested refresh, and just after the opening's edge
