@@ -359,8 +359,9 @@ Run times
 
 `.ci/run` on a fresh clone with a copy of the shared documents beside it and an empty
 HOME took 19 min 7 s on 8 cores at commit 4a23fee, with period[1:0], the model's refresh
-run and five faults, and 20 min 3 s at ef00789, after the documents' review, with every
-figure the same. `signoff run signoff/pea_core.toml` took about 3 min (DRC 9 s,
+run and five faults, 20 min 3 s at ef00789, after the documents' review, and 20 min 11 s
+at 8537ee6, after the logic bench and the model's plots were tidied, with every figure
+the same. `signoff run signoff/pea_core.toml` took about 3 min (DRC 9 s,
 extraction 12 s, LVS 12 s, core_tc 136 s for its three corners, the layout fault 20 s),
 `signoff run signoff/peahold.toml` took 876 s for its rows and 252 s for its five
 faults, and the tests took 219 s. Before period[1:0] it took 17 min 33 s at cf89e24,
