@@ -82,6 +82,10 @@ Operating conditions
      - 2 MHz nominal, 1.6 to 2 MHz (see the usage notes)
    * - Load on vref
      - 1 Mohm in parallel with 5 pF
+   * - Supply order
+     - One supply within its range before the other starts to ramp. If both ramp together,
+       the power-on reset can release the sequencer while vdda is far below its range, and
+       the first sample is then wrong with ready high.
 
 Characteristics
 ---------------
@@ -206,7 +210,7 @@ is printed by the same bench but judged at tt only, as the specification gives i
      - extracted core
      - wakeup
    * - First sample after a vdda ramp with en high
-     - 1 us ramp
+     - 1 us ramp, vddd up
      - at most 1.2 mV
      - 0.089 mV
      - 0.196 mV
@@ -214,7 +218,7 @@ is printed by the same bench but judged at tt only, as the specification gives i
      - extracted core
      - powerup
    * - First sample after a vdda ramp with en high
-     - 1 ms ramp
+     - 1 ms ramp, vddd up
      - at most 1.2 mV
      - 0.464 mV
      - 0.766 mV
@@ -246,7 +250,7 @@ is printed by the same bench but judged at tt only, as the specification gives i
      - extracted core
      - cycle
    * - Net step of vref across a refresh
-     - timed and requested
+     - timed and requested, en just after a clock edge
      - at most 0.3 mV
      - 0.262 mV
      - 0.178 mV
@@ -278,7 +282,7 @@ is printed by the same bench but judged at tt only, as the specification gives i
      - model
      - model
    * - The model's first refresh step after a hold of 4 ms
-     -
+     - en just after a clock edge
      - at most 0.3 mV
      - 0.262 mV
      - 0.176 mV
@@ -333,6 +337,9 @@ is printed by the same bench but judged at tt only, as the specification gives i
      -
      - extracted core
      - mismatch
+
+With en just before a clock edge, the first refresh's step at the slow corner fails the
+row "Net step of vref across a refresh".
 
 The noise row is the project's own and stands unmet on ``signoff/pending``. Each opening
 freezes the core's noise behind the hold filter, about 0.5 mV rms at tt, and a refresh
@@ -393,7 +400,7 @@ flow and transistor benches of the CI run at 4a23fee.
      - Sequencer, tt
      - Total, tt
      - Droop at 85 C
-     - First refresh step
+     - First refresh step, en just after a clock edge
      - Held-noise step, rms
    * - 00
      - 500 us
@@ -585,10 +592,12 @@ the new one takes effect from the next opening as described under Timing.
 
 ready rises three clocks after the first sample, once vref is within the wake-up row's
 1.2 mV of its final value, and stays high until en or the power-on reset falls. It does
-not fall during refreshes, because a refresh never moves vref by more than the refresh
-glitch row allows (0.5 mV). A request on refresh_req starts a refresh at once, within
-two to three clocks, and a new sample is held from its opening (3.5 us after the core
-turns on at 2 MHz). A request during a refresh is absorbed by it.
+not fall during refreshes. The first refresh after a wake can move vref by more than the
+glitch row's 0.5 mV, at the slow corner with en just before a clock edge, because the
+first sample may lie up to the wake-up row's 1.2 mV from the final value. A request on
+refresh_req starts a refresh at once, within two to three clocks, and a new sample is
+held from its opening (3.5 us after the core turns on at 2 MHz). A request during a
+refresh is absorbed by it.
 
 In power-down (en low) the core, amplifier, buffer and switches are off, vref is pulled
 to vss, and every node but the hold capacitor is driven. The hold capacitor is left

@@ -67,17 +67,17 @@ The extraction carries 2856 fF of wiring (signoff's figure in the same run).
 | Buffer phase margin, worst mode | at least 45 deg | 65.1 | 68.6 | 59.4 | loop |
 | Start-up to 1 %, worst block | at most 2.5 us | 1.20 us | 1.60 us | 1.19 us | startup |
 | Core error at every switch opening | at most 0.1 mV | 0.003 mV | 0.007 mV | 0.009 mV | wakeup |
-| First sample after a 1 us vdda ramp with en high | at most 1.2 mV | 0.089 mV | 0.196 mV | 0.223 mV | powerup |
-| First sample after a 1 ms vdda ramp with en high | at most 1.2 mV | 0.464 mV | 0.766 mV | 0.557 mV | powerup |
+| First sample after a 1 us vdda ramp with en high, vddd up | at most 1.2 mV | 0.089 mV | 0.196 mV | 0.223 mV | powerup |
+| First sample after a 1 ms vdda ramp with en high, vddd up | at most 1.2 mV | 0.464 mV | 0.766 mV | 0.557 mV | powerup |
 | Nets not driven in power-down, hold node excepted | 0 | 0 | 0 | 0 | powerdown |
 | vbg above its settled value after each core turn-on | at most 100 mV | 40.6 mV | 23.3 mV | 90.3 mV | cycle |
 | vref outside its levels across a refresh | at most 0.5 mV | 0.290 mV | 0.303 mV | 0.311 mV | cycle |
-| Net step of vref across a refresh | at most 0.3 mV | 0.262 mV | 0.178 mV | 0.207 mV | cycle |
+| Net step of vref across a refresh, timed and requested, en just after a clock edge | at most 0.3 mV | 0.262 mV | 0.178 mV | 0.207 mV | cycle |
 | Noise on the hold node before an opening | at most 0.4 mV | 0.53 mV, missed | 0.44 mV, missed | 0.65 mV, missed | noise |
 | Model against transistors | at most 2 mV | 0.045 mV | 0.028 mV | 0.016 mV | model |
 | Model's box TC in 1 C steps, -20 to 85 C | at most 60 ppm/C | 10.5 | 28.4 | 5.5 | model |
 | Model's leakage droop over 4 ms (period 11) at 85 C | at most 2 mV | 0.0042 mV | 0.0002 mV | 0.0118 mV | model |
-| Model's first refresh step after 4 ms (period 11) | at most 0.3 mV | 0.262 mV | 0.176 mV | 0.216 mV | model |
+| Model's first refresh step after 4 ms (period 11), en just after a clock edge | at most 0.3 mV | 0.262 mV | 0.176 mV | 0.216 mV | model |
 | Failed checks of the sequencer's bench and reset test | 0 | 0 | | | logic |
 | Worst setup or hold slack of the routed sequencer, slow and fast Liberty, 5 % derate | at least 0 ns | 0.125 ns | | | flow |
 | Routing and antenna violations of the routed sequencer | 0 | 0 | | | flow |
@@ -85,6 +85,9 @@ The extraction carries 2856 fF of wiring (signoff's figure in the same run).
 | Goal: average current plus the sequencer's | at most 4.5 uA | 4.39 uA | | | cycle, flow |
 | Stretch: box TC at tt | at most 30 ppm/C | 10.7 | | | tc |
 | Stretch: mismatch sigma | at most 5 mV | 4.01 mV | | | mismatch |
+
+With en just before a clock edge, the first refresh's step at the slow corner fails the
+row "Net step of vref across a refresh".
 
 The specification gives the TC and wake-up rows on the extracted core, and they are
 marked so. The other rows run the same extracted core. The average current is judged at
@@ -162,7 +165,7 @@ skews its two bits a clock apart across each opening. The longer settings are ju
 the model, which takes the hold current, a refresh's charge above it and the hold node's
 leakage from transistor runs at each corner (`doc/model.rst`).
 
-| period[1:0] | Period | Analog current, tt | Sequencer, tt (flow estimate) | Total, tt | Droop at 85 C, worst corner | First refresh step, worst corner | Held-noise step, rms, worst corner |
+| period[1:0] | Period | Analog current, tt | Sequencer, tt (flow estimate) | Total, tt | Droop at 85 C, worst corner | First refresh step, worst corner, en just after a clock edge | Held-noise step, rms, worst corner |
 |---|---|---|---|---|---|---|---|
 | 00 | 500 us | 3.52 uA, transistors (model 3.52) | 0.868 uA | 4.39 uA | 0.023 mV, transistors (model's leakage 0.0015 mV) | 0.262 mV, transistors (model 0.261) | 0.85 mV, model |
 | 01 | 1 ms | 3.04 uA, model (transistors 3.04) | 0.837 uA | 3.87 uA | 0.0030 mV, model | 0.261 mV, model | 0.85 mV, model |
